@@ -34,7 +34,9 @@ xdut vdd 0 clk cal t0 t1 t2 t3 t4 t5 half cmp vref navrix
 cload vref 0 5p
 
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
-.option klu
+* ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
+* The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
+.option klu xtrtol=7
 
 .control
 set num_threads=1

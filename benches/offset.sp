@@ -63,7 +63,9 @@ bservo servo 0 v = planted/1000 + ((v(done) > vdd/2) ? max(-0.05, min(0.05, 0.3*
 rservo servo inp 1k
 
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
-.option klu
+* ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
+* The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
+.option klu xtrtol=7
 
 .control
 set num_threads=1

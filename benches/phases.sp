@@ -41,7 +41,7 @@ let vh = 0.5*v(vdd)[0]
 let v10 = 0.1*v(vdd)[0]
 let v90 = 0.9*v(vdd)[0]
 
-* levels while cal holds phase 1, at clk high (7.5 us) and low (8.5 us)
+* levels while cal holds phase 1, at clk high (7.5 us) and low (8.5 us, where sh follows preset)
 meas tran a1 find v(p1) at=7.5u
 meas tran a2 find v(p1e) at=7.5u
 meas tran a3 find v(p2) at=7.5u
@@ -57,7 +57,7 @@ meas tran b5 find v(sh) at=8.5u
 meas tran b6 find v(cmpclk) at=8.5u
 meas tran b7 find v(preset) at=8.5u
 let cal_errors = (a1 lt vh) + (a2 lt vh) + (a3 gt vh) + (a4 gt vh) + (a5 gt vh) + (a6 gt vh) + (a7 gt vh)
-let cal_errors = cal_errors + (b1 lt vh) + (b2 lt vh) + (b3 gt vh) + (b4 gt vh) + (b5 gt vh) + (b6 lt vh) + (b7 lt vh)
+let cal_errors = cal_errors + (b1 lt vh) + (b2 lt vh) + (b3 gt vh) + (b4 gt vh) + (b5 lt vh) + (b6 lt vh) + (b7 lt vh)
 
 * levels in normal operation, phase 1 at 13.5 us and phase 2 at 14.5 us
 meas tran c1 find v(p1) at=13.5u

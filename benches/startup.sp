@@ -30,7 +30,9 @@ xdut vdd 0 clk cal t0 t1 t2 t3 t4 t5 half cmp vref navrix
 cload vref 0 5p
 
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
-.option klu
+* ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
+* The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
+.option klu xtrtol=7
 
 .control
 set num_threads=1
@@ -42,6 +44,7 @@ let threshold = vddc/2
 meas tran done_t when v(done)=$&threshold rise=1
 let done_us = (done_t - tramp)*1e6
 echo "done_us = $&done_us"
+meas tran vref_done find v(vref) at=done_t
 
 * settled output and settling time
 meas tran vout_v avg v(vref) from=120u to=130u
@@ -52,6 +55,10 @@ if error[length(error)-1] gt 0
   let settle_us = 1000
 end
 echo "settle_us = $&settle_us"
+
+* how far vref is from its final value when done rises
+let done_error_mv = abs(vref_done - vout_v)*1e3
+echo "done_error_mv = $&done_error_mv"
 
 * supply current, clock running
 meas tran idd avg i(vsup) from=110u to=130u

@@ -29,6 +29,11 @@ xb3qp b3 p2b vout vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 xin1 inm calb x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static, at 0 V
 xin2 inm cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static, at 0 V
 
+* summing node to ground during each preset
+* Ci then holds ve1 when the loop is released, so the integrator restarts from ve1, not 0 V.
+* x floats while the OTA integrates, so Ci does not load vout during a decision.
+xxg x preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ with the preset gate, about 0.1 us against Ci
+
 * preset of vout to ve1 while calibrating
 xprn vout preset ve1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.4 pF in 1 us
 xprp vout presetb ve1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same

@@ -131,3 +131,32 @@ row says so and the item stands in ``signoff/pending``.
        coupling is checked on one unit first.
      - Layout not drawn yet; the rule is listed with the layout item in
        ``signoff/pending``
+
+Review of the first landed circuit
+----------------------------------
+
+The landed netlists, waveforms and runs were read, and the suspect loops were
+run on their own. Each finding below is a failing case of the landed circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - The loop restarted from about 0 V after calibration. ``x`` floated
+       near ve1 on Ci and vref sat at 0 V with ``sh`` open, so when ``cal``
+       fell the integrator started near 0 V, and at tt vref reached 1 % only
+       36 us after ``done``.
+     - serious
+     - ``x`` is grounded during every preset (``xxg`` in ``sc_array``), so
+       Ci holds ve1 when the loop is released, and ``sh`` follows ``preset``
+       while calibrating, so vref and its load sit at ve1 too. At tt the
+       settling time fell from 74 to 62 us after the end of the ramp.
+     - Row ``startup_settle``; ``startup.done_error_mv`` prints vref's
+       distance from its final value when ``done`` rises; ``phases``
+       bench checks ``sh`` high during a preset
