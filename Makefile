@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup clean
+.PHONY: all caps logic test signoff startup psr mismatch clean
 
 all: caps logic
 
@@ -23,6 +23,20 @@ logic: logic-build
 # main bench at the typical corner
 startup: all
 	signoff sim $(CONFIG) startup --corner tt
+
+# records outside sign-off, results in README.md
+RECORDS := benches/records.toml
+RECORDS_OUT ?= build/records
+PSR_POINTS := 1e3,1e4,1e5,2e5,4.9e5,5e5,5.1e5,9.9e5,1e6,1.01e6,2e6
+
+psr: all
+	signoff sim $(RECORDS) psr --corner tt --at fripple=$(PSR_POINTS) -j 2 --out $(RECORDS_OUT)/psr
+
+mismatch: all
+	signoff sim $(RECORDS) mismatch --corner slow --samples 5 -j 2 --out $(RECORDS_OUT)/mismatch
+	@for log in $(RECORDS_OUT)/mismatch/spec/mismatch/*/command.log; do \
+	  echo "$$(basename $$(dirname $$log)):" $$(grep -E '^(code|vout_v|model_vout_v|model_error_mv) =' $$log | tr '\n' ' '); \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests

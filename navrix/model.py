@@ -176,6 +176,11 @@ class Model:
         return (r.c1_c3 * self.vbe1(temp_c) + r.c2_c3 * self.delta_vbe(temp_c)
                 + offset * r.gain + self.injection_c / r.c3)
 
+    def vout_at(self, vbe1, delta_vbe, offset):
+        """The output for one VBE1 and dVBE in place of the fitted curves, as read from one mismatch sample."""
+        r = self.ratios
+        return r.c1_c3 * vbe1 + r.c2_c3 * delta_vbe + offset * r.gain + self.injection_c / r.c3
+
     def injection_for(self, temp_c, offset, vout):
         """Qinj that makes the model give vout at one temperature and offset."""
         without = dataclasses.replace(self, injection_c=0.0).vout(temp_c, offset)
