@@ -27,8 +27,8 @@ xr3 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 xr4 r4 vss vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 xfollow vdd gate pbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfollowsink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcomp0 zero vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcomp1 zero vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcomp0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcomp1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xzero0 sense z1 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 xzero1 z1 z2 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 xzero2 z2 z3 vss sky130_fd_pr__res_high_po w=0.35 l=18.5

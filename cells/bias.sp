@@ -33,11 +33,11 @@ xr4 r4 vss vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 xfollow vdd sense pbias vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LVT keeps the shift near 0.4 V
 xfollowsink pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.25 uA
 
-* Follower loop compensation. The capacitor goes to vss because, tied to vdd, it
-* drags the node up with the supply ramp, and at ss -40 C with a light load the loop
-* then creeps up from a few percent of its current for 30 us after the kick ends.
-xcomp0 zero vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ two 28 um squares, 3.1 pF dominant pole
-xcomp1 zero vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* Follower loop compensation. The capacitor goes to vdd so that pbias follows supply
+* ripple above the loop's bandwidth. Tied to vss it held pbias still, and 20 mV of
+* ripple at the clock frequency moved vref by 23 mV through the pnp currents.
+xcomp0 zero vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ two 28 um squares, 3.1 pF dominant pole
+xcomp1 zero vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xzero0 sense z1 vss sky130_fd_pr__res_high_po w=0.35 l=18.5 $ 100 kOhm zero, over 50 degrees even with 4 pF more on pbias
 xzero1 z1 z2 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
 xzero2 z2 z3 vss sky130_fd_pr__res_high_po w=0.35 l=18.5
