@@ -32,10 +32,12 @@ PSR_POINTS := 1e3,1e4,1e5,2e5,4.9e5,5e5,5.1e5,9.9e5,1e6,1.01e6,2e6
 psr: all
 	signoff sim $(RECORDS) psr --corner tt --at fripple=$(PSR_POINTS) -j 2 --out $(RECORDS_OUT)/psr
 
+MISMATCH_SEED ?= 1
+
 mismatch: all
-	signoff sim $(RECORDS) mismatch --corner slow --samples 5 -j 2 --out $(RECORDS_OUT)/mismatch
+	signoff sim $(RECORDS) mismatch --corner slow --samples 5 --seed $(MISMATCH_SEED) -j 2 --out $(RECORDS_OUT)/mismatch
 	@for log in $(RECORDS_OUT)/mismatch/spec/mismatch/*/command.log; do \
-	  echo "$$(basename $$(dirname $$log)):" $$(grep -E '^(code|vout_v|model_vout_v|model_error_mv) =' $$log | tr '\n' ' '); \
+	  echo "$$(basename $$(dirname $$log)):" $$(grep -E '^(code|vout_v|vbe1_v|dvbe_mv|residual_mv|model_vout_v|model_error_mv) =' $$log | tr '\n' ' '); \
 	done
 
 test: all

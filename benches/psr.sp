@@ -72,6 +72,9 @@ let shift_mv = (ripple_avg - quiet_avg)*1e3
 let pbias_shift_mv = (pbias_ripple - pbias_quiet)*1e3
 let vref_min = onset_min
 let vref_max = onset_max
+let rise = onset_max - quiet_avg
+let fall = quiet_avg - onset_min
+let deviation_mv = 1e3*(rise*(rise ge fall) + fall*(fall gt rise))
 let inside = (onset_min ge 0.591) and (onset_max le 0.609)
 echo "freq_khz = $&freq_khz"
 echo "quiet_v = $&quiet_avg"
@@ -81,6 +84,7 @@ echo "shift_mv = $&shift_mv"
 echo "pbias_shift_mv = $&pbias_shift_mv"
 echo "vref_min = $&vref_min"
 echo "vref_max = $&vref_max"
+echo "deviation_mv = $&deviation_mv"
 echo "inside = $&inside"
 .endc
 .end
