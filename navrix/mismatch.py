@@ -1,5 +1,6 @@
 """Whole-circuit start-up of one mismatch sample, against the model for that sample's VBE1, dVBE and residual."""
 
+import dataclasses
 import os
 import re
 import sys
@@ -65,6 +66,31 @@ def sample_body(text):
     return text[:ends] + "\n".join(reads(ramp, stop)) + "\n" + text[ends:]
 
 
+READS = ["vout_v", "code", "vbe1_v", "ve8_v", "residual_v"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Reading:
+    vbe1: float
+    delta_vbe: float
+    residual: float
+
+    @classmethod
+    def from_run(cls, found):
+        return cls(found["vbe1_v"], found["vbe1_v"] - found["ve8_v"], found["residual_v"])
+
+
+def shifted(core, nominal, sample):
+    """The sample's VBE1, dVBE and residual on the scale of the fit's operating points.
+
+    A whole-circuit read carries settling and sampling errors that an operating point does
+    not. So each read is taken as a shift from the same read without mismatch and added to
+    the operating point that the model was fitted on."""
+    return Reading(core.ve1 + sample.vbe1 - nominal.vbe1,
+                   core.ve1 - core.ve8 + sample.delta_vbe - nominal.delta_vbe,
+                   core.residual + sample.residual - nominal.residual)
+
+
 def main():
     try:
         sample_header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -77,23 +103,28 @@ def main():
 
     try:
         # The model is fitted without mismatch, as in sign-off, then given this sample's readings.
-        fitted, _, _ = model_bench.fit(setup)
-        path = setup.deck("sample", sample_body(model_bench.bench_body("startup")), header=sample_header)
-        log = setup.run(path, minutes=30)
-        found = model_bench.figures(log, ["vout_v", "code", "vbe1_v", "ve8_v", "residual_v"], path.name)
+        fitted, cores, _ = model_bench.fit(setup)
+        core = cores[min(model_bench.TEMPS, key=lambda temp: abs(temp - setup.temp))]
+        body = sample_body(model_bench.bench_body("startup"))
+        paths = [setup.deck("nominal", body), setup.deck("sample", body, header=sample_header)]
+        logs = setup.run_all(paths, minutes=30)
+        nominal, found = (model_bench.figures(log, READS, path.name) for path, log in zip(paths, logs))
     except (model_bench.SimulationError, model.ModelError) as error:
         sys.exit(f"mismatch: {error}")
 
-    delta_vbe = found["vbe1_v"] - found["ve8_v"]
-    predicted = fitted.vout_at(found["vbe1_v"], delta_vbe, found["residual_v"])
+    reading = shifted(core, Reading.from_run(nominal), Reading.from_run(found))
+    predicted = fitted.vout_at(reading.vbe1, reading.delta_vbe, reading.residual)
     print(f"code = {found['code']:g}")
     print(f"vout_v = {found['vout_v']:.6f}")
-    print(f"vbe1_v = {found['vbe1_v']:.6f}")
-    print(f"dvbe_mv = {delta_vbe * 1e3:.4f}")
-    print(f"residual_mv = {found['residual_v'] * 1e3:.4f}")
-    print(f"qinj_fc = {fitted.injection_c * 1e15:.4f}")
+    print(f"vbe1_v = {reading.vbe1:.6f}")
+    print(f"dvbe_mv = {reading.delta_vbe * 1e3:.4f}")
+    print(f"residual_mv = {reading.residual * 1e3:.4f}")
     print(f"model_vout_v = {predicted:.6f}")
     print(f"model_error_mv = {(predicted - found['vout_v']) * 1e3:.4f}")
+    print(f"nominal_code = {nominal['code']:g}")
+    print(f"nominal_vout_v = {nominal['vout_v']:.6f}")
+    print(f"nominal_model_error_mv = {(fitted.vout_at(core.ve1, core.ve1 - core.ve8, core.residual) - nominal['vout_v']) * 1e3:.4f}")
+    print(f"read_shift_mv = {(nominal['residual_v'] - core.residual) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

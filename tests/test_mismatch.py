@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from navrix import mismatch, model, model_bench
@@ -50,3 +52,15 @@ def test_model_output_for_one_sample():
     # VBE1 and dVBE weigh differently, so swapping them must show
     assert fitted.vout_at(0.05, 0.7, 1e-3) != pytest.approx(fitted.vout_at(0.7, 0.05, 1e-3))
     assert fitted.vout_at(fitted.vbe1(27), fitted.delta_vbe(27), 2e-4) == pytest.approx(fitted.vout(27, 2e-4), abs=1e-12)
+
+
+def test_reads_shift_the_fitted_operating_point():
+    core = model_bench.Core(ve1=0.83, ve8=0.788, code=31, residual=0.2e-3, lsb=0.58e-3, neighbours={}, trials={})
+    nominal = mismatch.Reading(vbe1=0.8301, delta_vbe=0.0419, residual=-0.5e-3)
+    sample = mismatch.Reading(vbe1=0.8315, delta_vbe=0.0416, residual=-0.3e-3)
+    reading = mismatch.shifted(core, nominal, sample)
+    assert reading.vbe1 == pytest.approx(0.8314, abs=1e-12)
+    assert reading.delta_vbe == pytest.approx(0.0417, abs=1e-12)
+    assert reading.residual == pytest.approx(0.4e-3, abs=1e-12)
+    # without mismatch the reads give back the operating point
+    assert dataclasses.astuple(mismatch.shifted(core, nominal, nominal)) == pytest.approx((0.83, 0.042, 0.2e-3))
