@@ -1,14 +1,15 @@
-"""Calibrate with the logic in one ngspice run, then rerun the circuit with that code held.
+"""Calibration runs with the logic, and the reads that follow with the code held.
 
-ngspice cannot load the logic's co-simulation twice in one process, so a change of
-temperature after calibration takes a second ngspice run. The second deck holds the code
-in sources where the logic's register would be. Both runs take the sign-off header and
-netlist, so they simulate the same models and cells.
+The offset and trim-drift reads are operating points in the calibration's own ngspice
+process, so they see its mismatch draw. The temperature sweep needs transients with the code
+held, and ngspice cannot load the logic's co-simulation twice in one process, so it reruns
+the circuit in a second process with the code in sources where the register would be.
 """
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -89,12 +90,16 @@ def run(text, folder, name):
         link.symlink_to(LOGIC)
     path = folder / f"{name}.sp"
     path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {name}; see {folder / (name + '.log')}")
-    return figures(done.stdout)
+    found = figures(done.stdout)
+    found["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return found
 
 
 def tempco(environment):
@@ -111,24 +116,50 @@ def tempco(environment):
     print(f"tc_ppm = {need(second, 'tc_ppm'):.4f}")
 
 
-def trim_drift(environment):
-    """Calibrate at one end of the temperature range with a planted offset, read the residual at the other."""
+def nearest_code(code, found):
+    """Of the code found and its neighbours, the one that leaves the smallest offset."""
+    readings = {code: need(found, "residual_signed_mv"),
+                max(code - 1, 0): need(found, "residual_below_mv"),
+                min(code + 1, 63): need(found, "residual_above_mv")}
+    return min(readings, key=lambda held: (abs(readings[held]), held != code))
+
+
+def calibrate(environment, temp, params):
+    """The offset deck at one temperature, with the planted offset of the run."""
     folder, header, netlist = environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-    planted = float(environment["SIGNOFF_PLANTED"])
+    params = {"planted": float(environment.get("SIGNOFF_PLANTED", 0))} | params
+    found = run(deck(BENCHES / "offset.sp", header_at(header, temp, folder), netlist, params), folder, "calibrate")
+    code = need(found, "code")
+    code_bits(code)
+    print(f"done_us = {need(found, 'done_us'):.4f}")
+    print(f"code = {int(code)}")
+    print(f"code_nearest = {nearest_code(int(code), found)}")
+    return found
+
+
+def offset(environment):
+    """Calibrate at the corner's temperature, then read the offset left and the untrimmed one."""
+    found = calibrate(environment, float(environment["SIGNOFF_TEMP"]), {})
+    print(f"sat = {need(found, 'sat'):g}")
+    print(f"residual_signed_mv = {need(found, 'residual_signed_mv'):.5f}")
+    print(f"residual_mv = {abs(need(found, 'residual_signed_mv')):.5f}")
+    print(f"raw_mv = {need(found, 'raw_mv'):.5f}")
+    print(f"cpu_s = {found['cpu_s']:.1f}")
+
+
+def trim_drift(environment):
+    """Calibrate at one end of the temperature range with a planted offset, read the offset at the other."""
     calibrated = float(environment["SIGNOFF_TCAL"])
-    checked = 85 - calibrated
-    first = run(deck(BENCHES / "offset.sp", header_at(header, calibrated, folder), netlist, {"planted": planted}), folder, "calibrate")
-    code = need(first, "code")
-    params = {"planted": planted} | {f"bit{index}": bit for index, bit in enumerate(code_bits(code))}
-    second = run(deck(BENCHES / "trim_held.sp", header_at(header, checked, folder), netlist, params), folder, "held")
-    print(f"code = {code:g}")
-    print(f"residual_cal_mv = {need(first, 'residual_mv'):.5f}")
-    print(f"residual_check_mv = {need(second, 'residual_mv'):.5f}")
+    found = calibrate(environment, calibrated, {"check": 1, "tcheck": 85 - calibrated})
+    print(f"residual_cal_mv = {abs(need(found, 'residual_signed_mv')):.5f}")
+    print(f"residual_check_signed_mv = {need(found, 'residual_check_signed_mv'):.5f}")
+    print(f"residual_check_mv = {abs(need(found, 'residual_check_signed_mv')):.5f}")
+    print(f"cpu_s = {found['cpu_s']:.1f}")
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    runs = {"tempco": tempco, "trim_drift": trim_drift}
+    runs = {"tempco": tempco, "offset": offset, "trim_drift": trim_drift}
     if len(argv) != 1 or argv[0] not in runs:
         print(f"usage: python3 -m navrix.held_code {'|'.join(runs)}", file=sys.stderr)
         return 2
