@@ -65,3 +65,92 @@ def test_header_temperature_is_set(tmp_path):
     header.write_text("* tt\n.param vdd=1.8\n")
     with pytest.raises(held_code.SimulationError, match="temp"):
         held_code.header_at(header, 125, tmp_path)
+
+
+def test_nearest_code_prefers_code_found_on_a_tie():
+    found = {"residual_signed_mv": 0.19, "residual_below_mv": 0.80, "residual_above_mv": -0.37}
+    assert held_code.nearest_code(49, found) == 49
+    found = {"residual_signed_mv": -0.31, "residual_below_mv": 0.26, "residual_above_mv": -0.87}
+    assert held_code.nearest_code(48, found) == 47
+    found = {"residual_signed_mv": 0.28, "residual_below_mv": 0.85, "residual_above_mv": -0.28}
+    assert held_code.nearest_code(20, found) == 20
+
+
+def test_nearest_code_at_the_ends():
+    found = {"residual_signed_mv": 7.1, "residual_below_mv": 7.1, "residual_above_mv": 6.6}
+    assert held_code.nearest_code(0, found) == 1
+    found = {"residual_signed_mv": -7.0, "residual_below_mv": -6.4, "residual_above_mv": -7.0}
+    assert held_code.nearest_code(63, found) == 62
+
+
+def test_read_servo_error_fails():
+    with pytest.raises(held_code.SimulationError, match="servo"):
+        held_code.figures("code = 49\nError: the read servo lost the output at code 49 (vout 0.93 V)\n")
+
+
+def test_offset_deck_prints_what_the_runner_reads():
+    text = (held_code.BENCHES / "offset.sp").read_text()
+    for name in ("done_us", "code", "sat"):
+        assert f'echo "{name} = ' in text
+    for name in ("residual_signed_mv", "raw_mv", "residual_below_mv", "residual_above_mv",
+                 "residual_check_signed_mv"):
+        assert name in text
+
+
+def fake_environment(tmp_path, **extra):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.option seed=3\n.temp -40\n.param vdd=1.4\n")
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_TEMP": "-40"} | extra
+
+
+def test_offset_prints_magnitude_and_raw(tmp_path, monkeypatch, capsys):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        return {"done_us": 39.0058, "code": 49.0, "sat": 0.0, "residual_signed_mv": -0.09492,
+                "raw_mv": 9.67637, "residual_below_mv": 0.47, "residual_above_mv": -0.66, "cpu_s": 21.0}
+
+    monkeypatch.setattr(held_code, "run", fake_run)
+    held_code.offset(fake_environment(tmp_path, SIGNOFF_PLANTED="10"))
+    printed = held_code.figures(capsys.readouterr().out)
+    assert printed["code"] == 49 and printed["code_nearest"] == 49
+    assert printed["residual_mv"] == pytest.approx(0.09492)
+    assert printed["residual_signed_mv"] == pytest.approx(-0.09492)
+    assert printed["raw_mv"] == pytest.approx(9.67637)
+    assert len(decks) == 1
+    assert ".param planted=10.0" in decks[0]
+    assert ".temp -40" in (tmp_path / "header_-40.spice").read_text()
+
+
+def test_offset_without_a_read_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(held_code, "run", lambda text, folder, name: {
+        "done_us": 39.0, "code": 49.0, "sat": 0.0, "residual_signed_mv": 0.1, "raw_mv": 9.0,
+        "residual_below_mv": 0.7, "cpu_s": 20.0})
+    with pytest.raises(held_code.SimulationError, match="residual_above_mv"):
+        held_code.offset(fake_environment(tmp_path))
+
+
+def test_offset_with_a_bad_code_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(held_code, "run", lambda text, folder, name: {"done_us": 39.0, "code": 64.0})
+    with pytest.raises(held_code.SimulationError, match="6-bit"):
+        held_code.offset(fake_environment(tmp_path))
+
+
+def test_trim_drift_reads_the_other_end(tmp_path, monkeypatch, capsys):
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        return {"done_us": 39.0, "code": 49.0, "sat": 0.0, "residual_signed_mv": 0.095,
+                "raw_mv": 9.7, "residual_below_mv": 0.66, "residual_above_mv": -0.47,
+                "residual_check_signed_mv": -0.035, "cpu_s": 25.0}
+
+    monkeypatch.setattr(held_code, "run", fake_run)
+    held_code.trim_drift(fake_environment(tmp_path, SIGNOFF_PLANTED="-10", SIGNOFF_TCAL="125"))
+    printed = held_code.figures(capsys.readouterr().out)
+    assert printed["residual_check_mv"] == pytest.approx(0.035)
+    assert printed["residual_cal_mv"] == pytest.approx(0.095)
+    assert ".param check=1" in decks[0] and ".param tcheck=-40" in decks[0]
+    assert ".temp 125" in (tmp_path / "header_125.spice").read_text()
