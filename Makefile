@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup clean
+.PHONY: all caps logic test signoff startup boundary harness clean
 
 all: caps logic
 
@@ -23,6 +23,22 @@ logic: logic-build
 # main bench at the typical corner
 startup: all
 	signoff sim $(CONFIG) startup --corner tt
+
+# calibration records, outside CI
+# The boundary runs hold code 49, the last trial of the search for +10 mV planted, first
+# unchanged and then stepped from 50 at the rising edge as the search does.
+RECORDS := benches/calibration.toml
+boundary: all
+	set -e; for corner in slow tt; do \
+	  signoff sim $(RECORDS) boundary --corner $$corner -j 1 --out build/records/boundary_$$corner; \
+	  signoff sim $(RECORDS) boundary --corner $$corner -j 1 --at previous=50 --out build/records/boundary_step_$$corner; \
+	done
+
+harness: all
+	set -e; for planted in 10 -10; do \
+	  signoff sim $(RECORDS) startup_planted --corner slow -j 1 --at planted=$$planted --out build/records/startup_$$planted; \
+	  signoff sim $(CONFIG) offset --corner slow -j 1 --samples 0 --at planted=$$planted --out build/records/offset_$$planted; \
+	done
 
 test: all
 	$(PYTHON) -m pytest -q tests
