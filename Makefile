@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup psr mismatch clean
+.PHONY: all caps logic test signoff startup psr mismatch boundary harness clean
 
 all: caps logic
 
@@ -38,6 +38,22 @@ mismatch: all
 	signoff sim $(RECORDS) mismatch --corner slow --samples 5 --seed $(MISMATCH_SEED) -j 2 --out $(RECORDS_OUT)/mismatch
 	@for log in $(RECORDS_OUT)/mismatch/spec/mismatch/*/command.log; do \
 	  echo "$$(basename $$(dirname $$log)):" $$(grep -E '^(code|vout_v|vbe1_v|dvbe_mv|residual_mv|model_vout_v|model_error_mv) =' $$log | tr '\n' ' '); \
+	done
+
+# calibration records, outside CI
+# The boundary runs hold code 49, the last trial of the search for +10 mV planted, first
+# unchanged and then stepped from 50 at the rising edge as the search does.
+CAL_RECORDS := benches/calibration.toml
+boundary: all
+	set -e; for corner in slow tt; do \
+	  signoff sim $(CAL_RECORDS) boundary --corner $$corner -j 1 --out build/records/boundary_$$corner; \
+	  signoff sim $(CAL_RECORDS) boundary --corner $$corner -j 1 --at previous=50 --out build/records/boundary_step_$$corner; \
+	done
+
+harness: all
+	set -e; for planted in 10 -10; do \
+	  signoff sim $(CAL_RECORDS) startup_planted --corner slow -j 1 --at planted=$$planted --out build/records/startup_$$planted; \
+	  signoff sim $(CONFIG) offset --corner slow -j 1 --samples 0 --at planted=$$planted --out build/records/offset_$$planted; \
 	done
 
 test: all
