@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup psr mismatch boundary harness clean
+.PHONY: all caps logic test signoff startup psr mismatch boundary harness crossings clean
 
 all: caps logic
 
@@ -54,6 +54,15 @@ harness: all
 	set -e; for planted in 10 -10; do \
 	  signoff sim $(CAL_RECORDS) startup_planted --corner slow -j 1 --at planted=$$planted --out build/records/startup_$$planted; \
 	  signoff sim $(CONFIG) offset --corner slow -j 1 --samples 0 --at planted=$$planted --out build/records/offset_$$planted; \
+	done
+
+# shortest bench of each block at the crossings that the sign-off corners miss, results in doc/crossings.rst
+CROSSINGS := ss_lowrc ff_highrc fast_low_supply slow_high_supply
+CROSSING_BENCHES := bias bias_loop ve_settle phases comparator stability dac_span startup
+
+crossings: all
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner || exit 1; \
 	done
 
 test: all
