@@ -35,34 +35,8 @@ set num_threads=1
 save v(vref)
 
 * Vectors live in the plot of their run, so the readings are kept in variables across runs.
-set readings = ( )
-set v27 = 0
-set index = 0
-foreach temperature -40 -10 27 60 95 125
-  option temp=$temperature
-  tran 10n 80u 0 20n
-  meas tran vref_t avg v(vref) from=70u to=80u
-  echo "vref_point$index = $&vref_t"
-  set readings = ( $readings "$&vref_t" )
-  if $temperature = 27
-    set v27 = "$&vref_t"
-  end
-  let next = $index + 1
-  set index = "$&next"
-end
-let vmax = 0
-let vmin = 10
-foreach reading $readings
-  if $reading gt vmax
-    let vmax = $reading
-  end
-  if $reading lt vmin
-    let vmin = $reading
-  end
-end
-let tc_ppm = (vmax - vmin)/($v27*165)*1e6
-echo "vref_max = $&vmax"
-echo "vref_min = $&vmin"
-echo "tc_ppm = $&tc_ppm"
+tran 10n 80u 0 20n
+meas tran vref_t avg v(vref) from=70u to=80u
+echo "vref_v = $&vref_t"
 .endc
 .end

@@ -12,6 +12,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -102,18 +103,35 @@ def run(text, folder, name):
     return found
 
 
-def tempco(environment):
+TEMPCO_TEMPS = (-40, -10, 27, 60, 95, 125)
+
+
+def box_tc_ppm(levels, reference):
+    """Box-method temperature coefficient over -40 to 125 C, in ppm/C of the 27 C level."""
+    if len(levels) < 2 or reference <= 0:
+        raise SimulationError("the box method needs two levels and a positive reference")
+    return (max(levels) - min(levels)) / (reference * 165) * 1e6
+
+
+def tempco(environment, jobs=1):
     """Calibrate at 27 C with the logic, then hold the code from -40 to 125 C."""
     folder, header, netlist = environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     first = run(deck(BENCHES / "startup.sp", header_at(header, 27, folder), netlist), folder, "calibrate")
     code = need(first, "code")
     bits = {f"bit{index}": bit for index, bit in enumerate(code_bits(code))}
-    second = run(deck(BENCHES / "tempco_held.sp", header, netlist, bits), folder, "held")
+
+    # one process a temperature, so the held runs can go side by side
+    def held(temp):
+        text = deck(BENCHES / "tempco_held.sp", header_at(header, temp, folder), netlist, bits)
+        return need(run(text, folder, f"held_{temp:g}"), "vref_v")
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        levels = list(pool.map(held, TEMPCO_TEMPS))
     print(f"code = {code:g}")
     print(f"vref_cal = {need(first, 'vout_v'):.6f}")
-    for name in sorted(key for key in second if key.startswith("vref_point")):
-        print(f"{name} = {second[name]:.6f}")
-    print(f"tc_ppm = {need(second, 'tc_ppm'):.4f}")
+    for index, level in enumerate(levels):
+        print(f"vref_point{index} = {level:.6f}")
+    print(f"tc_ppm = {box_tc_ppm(levels, levels[TEMPCO_TEMPS.index(27)]):.4f}")
 
 
 def nearest_code(code, found):
@@ -160,11 +178,17 @@ def trim_drift(environment):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     runs = {"tempco": tempco, "offset": offset, "trim_drift": trim_drift}
-    if len(argv) != 1 or argv[0] not in runs:
-        print(f"usage: python3 -m navrix.held_code {'|'.join(runs)}", file=sys.stderr)
+    jobs = 1
+    if len(argv) == 3 and argv[1] == "--jobs" and argv[2].isdigit():
+        jobs, argv = int(argv[2]), argv[:1]
+    if len(argv) != 1 or argv[0] not in runs or (jobs > 1 and argv[0] != "tempco"):
+        print(f"usage: python3 -m navrix.held_code {'|'.join(runs)} [--jobs N, tempco only]", file=sys.stderr)
         return 2
     try:
-        runs[argv[0]](os.environ)
+        if argv[0] == "tempco":
+            tempco(os.environ, jobs)
+        else:
+            runs[argv[0]](os.environ)
     except (SimulationError, KeyError, ValueError) as error:
         print(f"held_code: {error}", file=sys.stderr)
         return 1

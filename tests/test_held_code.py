@@ -154,3 +154,18 @@ def test_trim_drift_reads_the_other_end(tmp_path, monkeypatch, capsys):
     assert printed["residual_cal_mv"] == pytest.approx(0.095)
     assert ".param check=1" in decks[0] and ".param tcheck=-40" in decks[0]
     assert ".temp 125" in (tmp_path / "header_125.spice").read_text()
+
+
+def test_box_tc_known_answer_both_orders():
+    levels = [0.6010, 0.6030, 0.6000, 0.6020]
+    expected = (0.6030 - 0.6000) / (0.6000 * 165) * 1e6
+    assert held_code.box_tc_ppm(levels, 0.6000) == pytest.approx(expected)
+    assert held_code.box_tc_ppm(levels[::-1], 0.6000) == pytest.approx(expected)
+    assert expected == pytest.approx(30.303, abs=1e-3)
+
+
+def test_box_tc_needs_levels():
+    with pytest.raises(held_code.SimulationError):
+        held_code.box_tc_ppm([0.6], 0.6)
+    with pytest.raises(held_code.SimulationError):
+        held_code.box_tc_ppm([0.6, 0.61], 0.0)
