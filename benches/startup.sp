@@ -32,7 +32,9 @@ cload vref 0 5p
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
 * The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-.option klu xtrtol=7
+* With trtol 7 and the trapezoidal rule, a step across the preset edge flipped a comparator
+* that had already decided, so Gear integration is used.
+.option klu xtrtol=7 method=gear
 
 .control
 set num_threads=1
