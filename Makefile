@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup psr mismatch boundary harness crossings clean
+.PHONY: all caps logic test signoff startup psr mismatch boundary harness offset_loop crossings clean
 
 all: caps logic
 
@@ -49,6 +49,10 @@ boundary: all
 	  signoff sim $(CAL_RECORDS) boundary --corner $$corner -j 1 --out build/records/boundary_$$corner; \
 	  signoff sim $(CAL_RECORDS) boundary --corner $$corner -j 1 --at previous=50 --out build/records/boundary_step_$$corner; \
 	done
+
+# the offset read at a held code against the running loop, code 49 with +10 mV planted
+offset_loop: all
+	signoff sim $(CAL_RECORDS) offset_loop --corner slow -j 1 --out build/records/offset_loop
 
 harness: all
 	set -e; for planted in 10 -10; do \
