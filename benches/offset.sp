@@ -11,15 +11,22 @@
 vsup vdd 0 {vdd}
 
 * clock and reset through 1 kOhm, 5 ns edges
-vclk clksource 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
+vclk clksource 0 pulse(0 {vdd} 1.4u 5n 5n 995n 2u)
 rclk clksource clk 1k
 * A short high level at the start gives Icarus the edge that applies its asynchronous reset.
-vrst rstsource 0 pwl(0 {vdd} 10n {vdd} 15n 0 2u 0 2.005u {vdd})
+vrst rstsource 0 pwl(0 {vdd} 10n {vdd} 15n 0 0.2u 0 0.205u {vdd})
 rrst rstsource rst_n 1k
 crst rst_n 0 5f
 
+* short wait
+* The supply is settled from the start, so the logic counts the first ten edges of its
+* 12-cycle wait for the bias on a 10 MHz clock of its own. The analog part meanwhile sits in
+* preset, then runs the last wait cycle as the circuit does, and the MSB trial starts at 3.4 us.
+vwait waitclock 0 pulse(0 {vdd} 0.3u 5n 5n 45n 0.1u 10)
+bclock logicclock 0 v = max(v(clk), v(waitclock))
+
 * calibration logic
-abridgein [clk rst_n cmp] [clk_d rst_n_d cmp_d] bridgein
+abridgein [logicclock rst_n cmp] [clk_d rst_n_d cmp_d] bridgein
 * Equal thresholds: a band between them passes X, which Icarus counts as a second edge.
 .model bridgein adc_bridge(in_low=0.7 in_high=0.7)
 alogic [clk_d rst_n_d cmp_d] [t5_d t4_d t3_d t2_d t1_d t0_d half_d cal_d done_d sat_d] navrix_cal
@@ -76,15 +83,17 @@ sx x 0 hold 0 holdswitch
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
 * The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-.option klu xtrtol=7
+* With trtol 7 and the trapezoidal rule, a step across the preset edge flipped a comparator
+* that had already decided (tt, +25 mV planted, code 45 found), so Gear integration is used.
+.option klu xtrtol=7 method=gear
 
 .control
 set num_threads=1
 save v(done) v(sat) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(inp) v(vout)
 
 * calibration
-* done rises about 37 us after the first clock edge, so the run stops soon after it.
-tran 10n 39.5u 0 50n
+* done rises at 17.4 us, so the run stops soon after it.
+tran 10n 17.9u 0 50n
 let threshold = vddc/2
 meas tran done_t when v(done)=$&threshold rise=1
 let done_us = done_t*1e6
@@ -94,14 +103,14 @@ echo "done_us = $&done_us"
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5
-  meas tran level find v(l_t$bit) at=39.4u
+  meas tran level find v(l_t$bit) at=17.8u
   if level gt threshold
     let code = code + weight
   end
   let weight = weight*2
 end
 echo "code = $&code"
-meas tran sat_v find v(sat) at=39.4u
+meas tran sat_v find v(sat) at=17.8u
 let sat = sat_v gt threshold
 echo "sat = $&sat"
 
