@@ -58,7 +58,9 @@ binp inp 0 v = v(plant) + (v(hold) > 0.5 ? max(-0.05, min(0.05, 100*(0.6 - v(vou
 sx x 0 hold 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 
-.option klu
+* Gear integration, as in the offset bench: with the trapezoidal rule a step across the preset
+* edge can flip a comparator that has already decided.
+.option klu method=gear
 
 .control
 set num_threads=1

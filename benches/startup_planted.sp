@@ -47,7 +47,9 @@ vplanted inp 0 {planted/1000}
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
 * The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-.option klu xtrtol=7
+* With trtol 7 and the trapezoidal rule, a step across the preset edge can flip a comparator
+* that has already decided, so Gear integration is used, as in the offset bench.
+.option klu xtrtol=7 method=gear
 
 .control
 set num_threads=1
