@@ -57,7 +57,7 @@ offset_loop: all
 harness: all
 	set -e; for planted in 10 -10; do \
 	  signoff sim $(CAL_RECORDS) startup_planted --corner slow -j 1 --at planted=$$planted --out build/records/startup_$$planted; \
-	  signoff sim $(CONFIG) offset --corner slow -j 1 --samples 0 --at planted=$$planted --out build/records/offset_$$planted; \
+	  signoff sim $(CAL_RECORDS) offset_read --corner slow -j 1 --at planted=$$planted --out build/records/offset_$$planted; \
 	done
 
 # shortest bench of each block at the crossings that the sign-off corners miss, results in doc/crossings.rst
