@@ -53,8 +53,10 @@ cwvref vref 0 20f
 cload vref 0 5p
 
 * planted offset and read servo, as in offset.sp
+* The read holds vout at the target, 0.6 V as in closed loop, or ve1 as in the compare.
 vplanted plant 0 0
-binp inp 0 v = v(plant) + (v(hold) > 0.5 ? max(-0.05, min(0.05, 100*(0.6 - v(vout)))) : 0)
+vtarget target 0 0.6
+binp inp 0 v = v(plant) + (v(hold) > 0.5 ? max(-0.05, min(0.05, 100*(v(target) - v(vout)))) : 0)
 sx x 0 hold 0 holdswitch
 .model holdswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 
@@ -64,7 +66,7 @@ sx x 0 hold 0 holdswitch
 
 .control
 set num_threads=1
-save v(cmp) v(inp) v(vout)
+save v(cmp) v(inp) v(vout) v(ve1) v(target)
 
 * compare at both ends
 * A trial starts from the preset state (clk low), integrates while clk is high from 1 to 2 us,
@@ -117,26 +119,42 @@ alter vcal dc=0
 alter vhold dc=1
 let planted_v = $flip/1000
 alter vplanted dc=$&planted_v
-set names = ( zero_half_mv zero_mv )
-set halves = ( "$&vddc" 0 )
+set names = ( zero_half_mv zero_mv zero_half_ve1_mv )
+set halves = ( "$&vddc" 0 "$&vddc" )
 set index = 0
 foreach level $halves
   let next = $index + 1
   set index = "$&next"
   alter vhalf dc=$level
+  if $index = 3
+    alter vtarget dc=$target_ve1
+  end
   op
-  let held_vout = v(vout)
-  if abs(held_vout - 0.6) gt 1e-3
-    echo "Error: the read servo lost the output (vout $&held_vout V)"
+  let held_vout = v(vout) - v(target)
+  if abs(held_vout) gt 1e-3
+    echo "Error: the read servo lost the output (vout $&held_vout V from its target)"
   end
   let reading = ($flip/1000 - v(inp))*1e3
   let zero = $flip - reading
   echo "$names[$index] = $&zero"
   if $index = 1
     set zero_half = "$&zero"
+    let ve1_level = v(ve1)
+    set target_ve1 = "$&ve1_level"
+  end
+  if $index = 3
+    set zero_half_ve1 = "$&zero"
   end
 end
 let difference_mv = $flip - $zero_half
 echo "difference_mv = $&difference_mv"
+
+* split of the difference
+* The output level (0.6 V against ve1) accounts for the first part. The rest comes from the
+* compare itself, its preset release, the comparator and the code step.
+let level_part_mv = $zero_half_ve1 - $zero_half
+let compare_part_mv = $flip - $zero_half_ve1
+echo "level_part_mv = $&level_part_mv"
+echo "compare_part_mv = $&compare_part_mv"
 .endc
 .end
