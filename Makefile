@@ -52,7 +52,9 @@ boundary: all
 
 # the offset read at a held code against the running loop, code 49 with +10 mV planted
 offset_loop: all
-	signoff sim $(CAL_RECORDS) offset_loop --corner slow -j 1 --out build/records/offset_loop
+	set -e; for corner in slow tt; do \
+	  signoff sim $(CAL_RECORDS) offset_loop --corner $$corner -j 1 --out build/records/offset_loop_$$corner; \
+	done
 
 harness: all
 	set -e; for planted in 10 -10; do \
