@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup psr mismatch boundary harness crossings clean
+.PHONY: all caps logic test signoff startup psr mismatch boundary harness offset_loop crossings clean
 
 all: caps logic
 
@@ -50,10 +50,16 @@ boundary: all
 	  signoff sim $(CAL_RECORDS) boundary --corner $$corner -j 1 --at previous=50 --out build/records/boundary_step_$$corner; \
 	done
 
+# the offset read at a held code against the running loop, code 49 with +10 mV planted
+offset_loop: all
+	set -e; for corner in slow tt; do \
+	  signoff sim $(CAL_RECORDS) offset_loop --corner $$corner -j 1 --out build/records/offset_loop_$$corner; \
+	done
+
 harness: all
 	set -e; for planted in 10 -10; do \
 	  signoff sim $(CAL_RECORDS) startup_planted --corner slow -j 1 --at planted=$$planted --out build/records/startup_$$planted; \
-	  signoff sim $(CONFIG) offset --corner slow -j 1 --samples 0 --at planted=$$planted --out build/records/offset_$$planted; \
+	  signoff sim $(CAL_RECORDS) offset_read --corner slow -j 1 --at planted=$$planted --out build/records/offset_$$planted; \
 	done
 
 # shortest bench of each block at the crossings that the sign-off corners miss, results in doc/crossings.rst
