@@ -147,6 +147,26 @@ run on their own. Each finding below is a failing case of the landed circuit.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - The offset bench read the residual through a servo on the OTA input
+       that saw about 50 fF on vout in phase 2. At ss, -40 C, code 49 and
+       +10 mV planted its crossover sat near 15 MHz with -15 degrees of
+       margin, and it printed 1.09 mV where an operating point gives
+       0.12 mV. The rows ``offset``, ``offset_planted`` and ``trim_drift``
+       rested on it.
+     - serious
+     - The offset bench calibrates the whole top level with the logic and
+       then reads each code from an operating point in the same ngspice
+       process, so the mismatch draw is the calibration's own. The code is
+       held by sources, ``x`` is tied to 0 V and vout is brought to 0.6 V.
+       An operating point has no loop dynamics to be stable. At slow, code
+       49, +10 mV planted, the read gives -0.095 mV and the running loop
+       with the same code averages -0.091 mV late in phase 1. The search
+       keeps the nearest code, so the earlier "one code high" was the
+       servo's ringing.
+     - ``offset_loop`` record (``make offset_loop``); rows ``offset``,
+       ``offset_planted``, ``offset_saturates`` and ``trim_drift`` at tt,
+       slow and fast; ``make boundary`` and ``make harness`` records
    * - D2
      - The loop restarted from about 0 V after calibration. ``x`` floated
        near ve1 on Ci and vref sat at 0 V with ``sh`` open, so when ``cal``
@@ -160,3 +180,35 @@ run on their own. Each finding below is a failing case of the landed circuit.
      - Row ``startup_settle``; ``startup.done_error_mv`` prints vref's
        distance from its final value when ``done`` rises; ``phases``
        bench checks ``sh`` high during a preset
+   * - D3
+     - The dummy on ``x`` cancelled nothing, since it returned to ``x``
+       exactly what it took. The share of xts2's channel charge that went
+       to ``ts`` was grounded in phase 1, so each cycle left about -2 fC on
+       the integrator at slow, different at 1.4 and 1.98 V.
+     - serious
+     - The half-size dummy sits on ``ts``. Held-code runs at slow gave
+       -1.45 and -2.35 fC with the dummy on ``x``, -1.38 and -2.32 fC
+       without it, and -0.06 and -0.08 fC with it on ``ts``.
+     - ``linereg_held`` record (switch charge term at both supplies); row
+       ``linereg``
+   * - D4
+     - Phase 2 did not settle at slow. When p2 rises, C3's bottom plate
+       joins vout and the OTA slews, then settles with about 195 ns at
+       1.4 V, so x ended phase 2 some -0.3 mV from its static value at
+       1.4 V and -0.1 mV at 1.98 V. ``stability`` used stale capacitor
+       values and a 2 kOhm stand-in for ``sh``.
+     - serious
+     - The OTA runs at 1.5 times the current (tail 9 p-units, folding
+       sinks 13 a side), with the DAC reference bank scaled to keep the
+       trim span. The settling term fell from -313 and -95 uV to -77 and
+       -14 uV. ``stability`` now uses the real switches, the generated
+       capacitor cell and the pnp core.
+     - ``linereg_held`` record (v(x) 2 ns before each fall of p2e, and the
+       settling term); rows ``linereg``, ``stability``, ``dac_span``,
+       ``dac_lsb``
+   * - D5
+     - The 20 samples of row ``offset`` ran at tt alone, because a row with
+       samples and no corners samples the typical corner only.
+     - serious
+     - The row lists tt, slow and fast, 20 samples at each.
+     - Row ``offset``
