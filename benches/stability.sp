@@ -12,26 +12,40 @@ rt4 high t4 1k
 rt5 low t5 1k
 rhalf low half 1k
 
+* The switch gates are held at the levels of each phase, so the summing node and the
+* output see the real switches, capacitor array and pnp core.
+
+* phase 1 levels
+vp1a gp1a 0 {vdd}
+vp1b gp1b 0 0
+
+* phase 2 levels
+vp2a gp2a 0 0
+vp2b gp2b 0 {vdd}
+
 * phase 1: Ci alone on the summing node, output sampled onto Chold and the 5 pF load
 xbias1 vdd 0 pbias1 pcasc1 nbias1 ncasc1 bias
+xpnp1 vdd 0 pbias1 pcasc1 ve1a ve8a pnp_core
 xota1 vdd 0 0 inm1 out1 pbias1 pcasc1 nbias1 ncasc1 t0 t1 t2 t3 t4 t5 half ota
+xsw1 vdd 0 ve1a ve8a x1 inms1 out1 hold1 ts1 b1a b2a b3a gp1a gp1b gp1a gp1b gp2a gp2b gp2a gp2b gp1a gp1b low high low high sc_array
+xcaps1 ts1 b1a b2a b3a 0 sc_array_caps
 xci1a x1 out1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xci1b x1 out1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-rsample out1 hold1 2k
-xchold1a hold1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5
-xchold1b hold1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.5
+xchold1 hold1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cext hold1 0 5p
 cwire1x x1 0 10f
 cwire1o out1 0 20f
+cwire1h hold1 0 20f
 
 * phase 2: Ci and C3 to the summing node, which also carries C1 and C2
 xbias2 vdd 0 pbias2 pcasc2 nbias2 ncasc2 bias
+xpnp2 vdd 0 pbias2 pcasc2 ve1b ve8b pnp_core
 xota2 vdd 0 0 inm2 out2 pbias2 pcasc2 nbias2 ncasc2 t0 t1 t2 t3 t4 t5 half ota
+xsw2 vdd 0 ve1b ve8b x2 inms2 out2 hold2 ts2 b1b b2b b3b gp2a gp2b gp2a gp2b gp1a gp1b gp1a gp1b gp2a gp2b low high low high sc_array
+xcaps2 ts2 b1b b2b b3b 0 sc_array_caps
 xci2a x2 out2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xci2b x2 out2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-c3 out2 x2 0.88p
-c1 x2 0 0.43p
-c2 x2 0 4.1p
+xchold2 hold2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cwire2x x2 0 10f
 cwire2o out2 0 20f
 
@@ -43,22 +57,22 @@ vfb1 dc1 x1 0.6
 lfb2 out2 dc2 1G
 vfb2 dc2 x2 0.6
 
-* Middlebrook probes between the summing node and the inverting input
-vprobe1 inm1 x1 dc 0 ac 0
-iprobe1 0 x1 dc 0 ac 0
-vprobe2 inm2 x2 dc 0 ac 0
-iprobe2 0 x2 dc 0 ac 0
+* Middlebrook probes between the input switch and the inverting input
+vprobe1 inm1 inms1 dc 0 ac 0
+iprobe1 0 inms1 dc 0 ac 0
+vprobe2 inm2 inms2 dc 0 ac 0
+iprobe2 0 inms2 dc 0 ac 0
 
 .control
 set num_threads=1
-save v(x1) v(inm1) v(x2) v(inm2) i(vprobe1) i(vprobe2)
+save v(inms1) v(inm1) v(inms2) v(inm2) i(vprobe1) i(vprobe2)
 
 * voltage injection
 alter @vprobe1[acmag] = 1
 alter @vprobe2[acmag] = 1
 ac dec 40 1 1g
-let tv1 = -v(x1)/v(inm1)
-let tv2 = -v(x2)/v(inm2)
+let tv1 = -v(inms1)/v(inm1)
+let tv2 = -v(inms2)/v(inm2)
 
 * current injection
 alter @vprobe1[acmag] = 0
