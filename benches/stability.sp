@@ -93,8 +93,10 @@ let phase2 = 180/pi*cph(loop2)
 
 * DC gain, crossover and margin
 meas ac gain_db find mag1 at=1
-meas ac ugf_hz_p1 when mag1=0 fall=1
-meas ac ugf_hz_p2 when mag2=0 fall=1
+* The choke and the output load leave a notch at a few hertz, which at fast dips
+* through 0 dB, so the crossover is the last fall.
+meas ac ugf_hz_p1 when mag1=0 fall=last
+meas ac ugf_hz_p2 when mag2=0 fall=last
 meas ac phase_p1 find phase1 at=ugf_hz_p1
 meas ac phase_p2 find phase2 at=ugf_hz_p2
 let pm_p1 = 180 + phase_p1
