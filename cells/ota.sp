@@ -41,28 +41,34 @@ xnand5p seg3b t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 xseg3inv seg3 seg3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 xseg3invp seg3 seg3b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the NMOS
 
-* tail, six p-units
+* tail, nine p-units
 * The kit's narrow-width effect makes a w=12 device give 4 uA, not 6, so the units are repeated.
-xtail0 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ p-unit, 6 uA in all
+xtail0 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ p-unit, 9 uA in all
 xtail1 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtail2 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtail3 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtail4 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtail5 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+xtail6 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+xtail7 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+xtail8 tailtop pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtailcas0 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ p-unit cascode
 xtailcas1 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtailcas2 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtailcas3 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtailcas4 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 xtailcas5 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+xtailcas6 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+xtailcas7 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+xtailcas8 tail pcasc tailtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
 
 * input pair
 * The wells sit at vdd. Body effect lifts the sources by about 0.2 V, which keeps
 * the pair saturated at ff 125 C with its gates at 0 V and its drains near 0.23 V.
-xinp folda inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ weak inversion, 51 uS at 3 uA
+xinp folda inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ weak inversion at 4.5 uA
 xinm foldb inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ same
 
-* folding sinks, 4.5 uA a side
+* folding sinks, 6.5 uA a side
 xsinka0 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 0.5 uA, long for output resistance
 xsinka1 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinka2 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
@@ -72,6 +78,10 @@ xsinka5 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16
 xsinka6 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinka7 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinka8 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinka9 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinka10 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinka11 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinka12 folda nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinkb0 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinkb1 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinkb2 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
@@ -81,8 +91,12 @@ xsinkb5 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16
 xsinkb6 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinkb7 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xsinkb8 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinkb9 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinkb10 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinkb11 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
+xsinkb12 foldb nsink vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 
-* fold cascodes and output mirror, 1 uA a branch
+* fold cascodes and output mirror, 2 uA a branch
 xcasa0 mirror nfold folda vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide for low drop, long for gain
 xcasa1 mirror nfold folda vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
 xcasb0 out nfold foldb vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same
@@ -145,10 +159,10 @@ xctatres8 ctatres7 ctatres8 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ same
 xctatres9 ctatres8 ctatres9 vss sky130_fd_pr__res_high_po w=0.35 l=50  $ same
 xctatres10 ctatres9 vss vss sky130_fd_pr__res_high_po w=0.35 l=50  $ same
 
-* DAC reference bank, 80 units carry the reference current
+* DAC reference bank, 57 units carry the reference current
 * Each unit is two devices in series. Single devices run deep enough in weak
 * inversion that their mismatch gave a DNL near 0.4 LSB at ss -40 C.
-xrefcas unitgate pcasc refdrain vdd sky130_fd_pr__pfet_01v8 w=33.6 l=0.5 nf=1 ad=9.744 as=9.744 pd=67.78 ps=67.78  $ 0.42 um a unit, as every DAC cascode
+xrefcas unitgate pcasc refdrain vdd sky130_fd_pr__pfet_01v8 w=23.94 l=0.5 nf=1 ad=6.9426 as=6.9426 pd=48.46 ps=48.46  $ 0.42 um a unit, as every DAC cascode
 xref0a ref0 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ unit, 14 nA, LVT for headroom at ss 1.4 V
 xref0b refdrain unitgate ref0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
 xref1a ref1 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
@@ -263,52 +277,6 @@ xref55a ref55 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.
 xref55b refdrain unitgate ref55 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
 xref56a ref56 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
 xref56b refdrain unitgate ref56 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref57a ref57 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref57b refdrain unitgate ref57 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref58a ref58 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref58b refdrain unitgate ref58 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref59a ref59 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref59b refdrain unitgate ref59 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref60a ref60 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref60b refdrain unitgate ref60 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref61a ref61 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref61b refdrain unitgate ref61 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref62a ref62 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref62b refdrain unitgate ref62 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref63a ref63 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref63b refdrain unitgate ref63 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref64a ref64 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref64b refdrain unitgate ref64 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref65a ref65 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref65b refdrain unitgate ref65 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref66a ref66 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref66b refdrain unitgate ref66 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref67a ref67 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref67b refdrain unitgate ref67 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref68a ref68 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref68b refdrain unitgate ref68 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref69a ref69 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref69b refdrain unitgate ref69 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref70a ref70 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref70b refdrain unitgate ref70 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref71a ref71 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref71b refdrain unitgate ref71 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref72a ref72 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref72b refdrain unitgate ref72 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref73a ref73 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref73b refdrain unitgate ref73 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref74a ref74 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref74b refdrain unitgate ref74 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref75a ref75 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref75b refdrain unitgate ref75 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref76a ref76 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref76b refdrain unitgate ref76 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref77a ref77 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref77b refdrain unitgate ref77 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref78a ref78 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref78b refdrain unitgate ref78 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref79a ref79 unitgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
-xref79b refdrain unitgate ref79 vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same
 
 * A set bit steers its units into folda, which lowers out.
 

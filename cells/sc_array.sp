@@ -2,11 +2,14 @@
 .subckt sc_array vdd vss ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb cal calb preset presetb
 
 * top plate, early phases
-* ts sits at 0 V, so plain NMOS have the full gate drive; the half-size dummies take back the channel charge
+* ts sits at 0 V, so plain NMOS have the full gate drive
 xts1 ts p1e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 150 ohm against 7 pF, settles in 10 ns
 xtd1 ts p1eb ts vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of xts1
 xts2 ts p2e x vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as xts1
-xtd2 x p2eb x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of xts2
+* Both dummies sit on ts. xts2 takes its channel charge from the integrator when it closes,
+* and the share that reaches ts when it opens is grounded in phase 1, so a dummy on x
+* cancels nothing.
+xtd2 ts p2eb ts vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half of xts2
 
 * C1 bottom plate: ve1, then ground
 * ve1 reaches 0.83 V at -40 C, so the gates are wide LVT pairs
