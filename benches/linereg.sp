@@ -7,8 +7,10 @@
 .csparam tramp={tramp}
 .csparam vhigh={vhigh}
 
-* supply: ramp to 1.4 V, hold through calibration and settling, then a slow rise to 1.98 V
-vsup vdd 0 pwl(0 0 {tramp} {vlow} 110u {vlow} 130u {vhigh})
+* supply: ramp to 1.4 V, hold through calibration and settling, then a rise to 1.98 V
+* At slow the loop restarts 0.23 V from its output and takes about 125 us to come within
+* 10 uV, so the low window starts at 130 us. The high window starts 50 us after the rise.
+vsup vdd 0 pwl(0 0 {tramp} {vlow} 140u {vlow} 145u {vhigh})
 
 * clock and reset through 1 kOhm, 5 ns edges, at the supply level
 vclkunit clkunit 0 pulse(0 1 {tramp} 5n 5n 995n 2u)
@@ -36,17 +38,20 @@ cload vref 0 5p
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
 * The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-.option klu xtrtol=7
+* At trtol 7 the trapezoidal rule rings from point to point on the summing node late in
+* phase 2 (about 1.7 mV at 10 ns steps), which moved the held-code figure at slow by 0.4 mV.
+* Gear integration does not ring.
+.option klu xtrtol=7 method=gear
 
 .control
 set num_threads=1
 save v(vref) v(done)
-tran 10n 180u 0 20n
+tran 10n 205u 0 20n
 
 let threshold = vhigh/2
 meas tran done_t when v(done)=$&threshold rise=1
-meas tran vref_low avg v(vref) from=100u to=110u
-meas tran vref_high avg v(vref) from=170u to=180u
+meas tran vref_low avg v(vref) from=130u to=140u
+meas tran vref_high avg v(vref) from=195u to=205u
 let dv_mv = abs(vref_high - vref_low)*1e3
 echo "vref_low = $&vref_low"
 echo "vref_high = $&vref_high"

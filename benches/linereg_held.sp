@@ -2,7 +2,7 @@
 .include ../cells/navrix.sp
 
 .param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=0
-.param supply=1.4 vstart=0.6017 cycles=20
+.param supply=1.4 vstart=0.6055 cycles=20
 .csparam cycles={cycles}
 .csparam first_start={vstart}
 
@@ -32,7 +32,8 @@ cload vref 0 5p
 * the last few mV and not slew from 0 V.
 .ic v(vref)={vstart} v(xdut.vout)={vstart} v(xdut.x)=0 v(xdut.ts)=0
 
-.option klu
+* Gear, because the trapezoidal rule rings from point to point on the summing node late in phase 2.
+.option klu method=gear
 
 .control
 set num_threads=1
