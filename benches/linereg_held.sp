@@ -1,8 +1,8 @@
 * Navrix output change from 1.4 V to 1.98 V with the trim code held, term by term
 .include ../cells/navrix.sp
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1
-.param supply=1.4 vstart=0.6031 cycles=20
+.param bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=0
+.param supply=1.4 vstart=0.6055 cycles=20
 .csparam cycles={cycles}
 .csparam first_start={vstart}
 
