@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup psr mismatch boundary harness offset_loop crossings clean
+.PHONY: all caps logic test signoff startup psr mismatch boundary harness offset_loop preset_edge crossings clean
 
 all: caps logic
 
@@ -55,6 +55,10 @@ offset_loop: all
 	set -e; for corner in slow tt; do \
 	  signoff sim $(CAL_RECORDS) offset_loop --corner $$corner -j 1 --out build/records/offset_loop_$$corner; \
 	done
+
+# a decided comparator through the preset edge, top level held at code 24, four maximum steps
+preset_edge: all
+	signoff sim $(CAL_RECORDS) preset_edge --corner slow --at temp=-40 --at tmax=20e-9,5e-9,1e-9,0.2e-9 -j 1 --out build/records/preset_edge
 
 harness: all
 	set -e; for planted in 10 -10; do \

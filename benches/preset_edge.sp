@@ -1,7 +1,7 @@
 * Navrix preset edge: a decided comparator while the preset switch pulls vout back to ve1
 * code: trim code held during the trial; tmax: the transient's maximum step
 .include ../cells/navrix.sp
-.param code=24 tmax=20n shift=0
+.param code=24 tmax=20n
 .csparam vddc={vdd}
 .csparam tmax={tmax}
 
@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 * calibration frozen at one trial
 * clk is low until 1 us (preset), high to 2 us (the OTA integrates), then low again, so the
 * comparator decides at 2 us and the preset edge follows about 45 ns later.
-vclk clksource 0 pulse(0 {vdd} {1u+shift} 5n 5n 995n 2u)
+vclk clksource 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 rclk clksource clk 1k
 vcal cal 0 {vdd}
 vhalf half 0 {vdd}
