@@ -32,14 +32,15 @@ cload vref 0 5p
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
 * The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-* With trtol 7 and the trapezoidal rule, a step across the preset edge flipped a comparator
-* that had already decided, so Gear integration is used.
+* With trtol 7 a long step near the preset edge can flip the comparator's latch after it has
+* decided, which no finer step repeats (trapezoidal rule at tt with +25 mV planted, Gear with
+* 20 ns and 15 ns steps at slow, -40 C). Gear with steps of at most 10 ns keeps every decision.
 .option klu xtrtol=7 method=gear
 
 .control
 set num_threads=1
 save v(vref) v(done) v(sat) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) i(vsup)
-tran 10n 130u 0 20n
+tran 10n 130u 0 10n
 
 * calibration
 let threshold = vddc/2
