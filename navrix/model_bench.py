@@ -401,6 +401,13 @@ def main(argv=None):
     except KeyError as missing:
         sys.exit(f"model bench: {missing} is not set; run it from signoff or set the SIGNOFF_ variables")
 
+    # The whole-circuit start-ups do not depend on the fit, so they run beside it.
+    circuits = None
+    if not args.skip_circuit:
+        paths = [setup.deck(f"circuit_{temp}", bench_body("startup"), temp) for temp in TEMPS]
+        circuits = ThreadPoolExecutor(max_workers=len(paths))
+        pending = [circuits.submit(setup.run, path, 25) for path in paths]
+
     try:
         fitted, cores, spread = fit(setup)
         r = fitted.ratios
@@ -416,9 +423,8 @@ def main(argv=None):
         print(f"dvbe_sigma_mv = {spread.delta_vbe_sigma * 1e3:.4f}")
         print(f"lsb_mv = {spread.lsb * 1e3:.4f}")
 
-        if not args.skip_circuit:
-            paths = [setup.deck(f"circuit_{temp}", bench_body("startup"), temp) for temp in TEMPS]
-            logs = setup.run_all(paths, minutes=25)
+        if circuits is not None:
+            logs = [future.result() for future in pending]
             worst, own = 0.0, 0.0
             for temp, path, log in zip(TEMPS, paths, logs):
                 vout, code = read_startup(log, path.name)
@@ -442,6 +448,9 @@ def main(argv=None):
         print(f"yield_pct = {model.yield_pct(outputs):.2f}")
     except (SimulationError, model.ModelError) as error:
         sys.exit(f"model bench: {error}")
+    finally:
+        if circuits is not None:
+            circuits.shutdown(wait=True, cancel_futures=True)
 
 
 if __name__ == "__main__":
