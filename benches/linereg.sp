@@ -40,13 +40,14 @@ cload vref 0 5p
 * The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
 * At trtol 7 the trapezoidal rule rings from point to point on the summing node late in
 * phase 2 (about 1.7 mV at 10 ns steps), which moved the held-code figure at slow by 0.4 mV.
-* Gear integration does not ring.
+* Gear integration does not ring. Steps of at most 10 ns keep the calibration's decisions,
+* as in the start-up bench.
 .option klu xtrtol=7 method=gear
 
 .control
 set num_threads=1
 save v(vref) v(done)
-tran 10n 205u 0 20n
+tran 10n 205u 0 10n
 
 let threshold = vhigh/2
 meas tran done_t when v(done)=$&threshold rise=1

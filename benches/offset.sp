@@ -83,8 +83,8 @@ sx x 0 hold 0 holdswitch
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
 * The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-* With trtol 7 and the trapezoidal rule, a step across the preset edge flipped a comparator
-* that had already decided (tt, +25 mV planted, code 45 found), so Gear integration is used.
+* With trtol 7 a long step can land a decided comparator's latch in its other state, as in
+* the start-up bench, so Gear integration with steps of at most 10 ns is used.
 .option klu xtrtol=7 method=gear
 
 .control
@@ -93,7 +93,7 @@ save v(done) v(sat) v(l_t0) v(l_t1) v(l_t2) v(l_t3) v(l_t4) v(l_t5) v(inp) v(vou
 
 * calibration
 * done rises at 17.4 us, so the run stops soon after it.
-tran 10n 17.9u 0 50n
+tran 10n 17.9u 0 10n
 let threshold = vddc/2
 meas tran done_t when v(done)=$&threshold rise=1
 let done_us = done_t*1e6
