@@ -37,6 +37,30 @@ Slow start at ss, -40 C with a light load (28 to 43 us)
    up from a few percent of its current. The start-up devices are LVT and the
    capacitor goes to vss.
 
+Compensation back on vdd for supply ripple
+   With the follower's compensation capacitor on vss, pbias stayed still
+   above the loop's bandwidth while vdd rippled, so every p-source took the
+   whole ripple across its gate. The capacitor goes to vdd again. That
+   brings back part of the slow light-load start above: bias and pnp_core
+   alone at ss, 1.4 V, -40 C reach their final ve1 only by 80 us. In the IP
+   the OTA's p-loads sit on the same lines, and the bias row starts in
+   2.11 us at slow, so we kept it.
+
+Ripple near 500 kHz still reaches dVBE
+   The follower's body is on vss, so its gain is near 0.85, and above the
+   loop's bandwidth pbias takes only part of the supply ripple. The p-source
+   currents ripple, and because ve1 is read at the end of phase 1 and ve8 at
+   the end of phase 2, half a period of a 500 kHz ripple apart, the two
+   branches add in dVBE. With 20 mV at 490 kHz vref swings 10.5 mV peak to
+   peak and leaves the 1.5 % window. Three fixes were tried and dropped. A
+   408 kOhm, 8.4 pF low-pass on the pnp sources' gates removed the ripple
+   (0.49 mV) but the bias bench no longer started at ss, -40 C, and ve1 was
+   26 uV from its final value at the end of a phase. A capacitor from pbias
+   to vdd cost margin faster than it removed ripple (5 pF, 48 degrees,
+   6 dB). The follower's body on its source gained 13.6 dB and kept
+   73 degrees, but with a light load at ss, -40 C the reference collapsed
+   once and took 200 us to start. This case stays open.
+
 Comparator and phases
 ---------------------
 
@@ -87,6 +111,42 @@ Trim span followed absolute temperature
 DNL near 0.4 LSB at ss, -40 C
    Single-device DAC units sat in deep weak inversion. Each unit is two
    devices in series now.
+
+Phase 2 too short for the OTA at ss, -40 C
+   When phase 2 starts, C3's bottom plate joins vout and takes 0.65 pC.
+   vout fell to 0.18 V and ``x`` to -0.29 V, and with 6 p-units in the tail
+   the OTA slewed for about 100 ns and then settled with a time constant
+   near 0.2 us, so 313 uV were left on ``x`` at 1.4 V and 95 uV at 1.98 V
+   (design review case D4). The tail now has 9 p-units and the folding
+   sinks 13 a side, which leaves 77 and 14 uV. Twice the original current
+   gained little more, so we kept 1.5 times. The pair's gm did not rise by
+   the full 1.5 times, so the DAC reference bank went from 80 to 57 units
+   to hold the trim span. The supply current at tt rose from 25.0 to
+   29.1 uA.
+
+Offset moved with supply at ss, 1.4 V
+   An operating point of the OTA in its phase-2 loop at slow, code 31, gave
+   an input error of 185 uV at 1.4 V and 290 uV at 1.98 V, 0.65 mV at the
+   output. At 1.4 V the diode node of the standard-Vt PMOS mirror sits at
+   0.24 V, 0.09 V above the fold node, so the NMOS cascode on that side is
+   in triode. An LVT mirror of the same size put the node at 0.69 V and
+   brought line regulation to 0.12, 0.44 and 0.69 mV at tt, slow and fast.
+   It was not kept, because calibration at tt then chose code 22 for a
+   -0.1 mV planted offset and did not raise ``sat`` at +25 mV. Those runs
+   predate the 10 ns step limit of the calibrating benches (see "Decided
+   comparator flipped in the calibrating benches"), so the simulation may
+   have caused them. The LVT mirror was not run again, and this term stays
+   the largest of the line regulation at slow.
+
+Supply ripple through the input pair's wells
+   The LVT pair runs in weak inversion with its wells on vdd, where much of
+   its gate capacitance is to the well. Ripple on the wells moved the
+   summing node (AC, -25 dB at 1 MHz with Ci as feedback), and the
+   integrator keeps what arrives while ``x`` is read, so 20 mV near 1 MHz
+   swung vref by 16.6 mV peak to peak. The wells now reach vdd through
+   408 kOhm and about 10 pF of nfet gate to vss, which gives -45 dB at
+   1 MHz and 3.9 mV peak to peak at 990 kHz. The wells draw only leakage,
+   so their DC level and the pair's headroom at ff, 125 C do not change.
 
 Integration
 -----------
@@ -139,15 +199,83 @@ Residual offset read while the output still rang
    the bench, so the residual settles within a few microseconds of done.
 
 Residual offset up to one LSB off, worst when cold
-   With a planted offset of +10 mV the search at tt settles one code high,
-   and the residual read in closed loop is 0.71 mV at 27 C and 1.34 mV when
-   the calibration runs at -40 C, where the half-LSB unit should leave it
-   within 0.29 mV. At 125 C the same cases land within 0.3 mV. The
-   calibration compare (open-loop integration from ve1, with the preset
-   switch released at the start of each integration) and closed-loop
-   operation at 0.6 V differ by a systematic amount that grows in the cold.
-   The cause is not pinned down yet. The rows ``offset_planted`` and
-   ``trim_drift`` stay open with these figures.
+   With +10 mV planted, the servo read of the first offset bench gave
+   0.71 mV at tt and 1.08 mV at slow after the search, which looked like a
+   search that settles one code high. The servo itself was ringing (design
+   review case D1). Read from an operating point with the code held, the
+   same searches leave 0.050 mV at tt, -0.095 mV at slow and 0.147 mV at
+   fast, each at the nearest code. The calibration compare flips 34 to
+   66 uV past the planted offset at which the closed-loop residual, with
+   the half unit on, crosses zero (``make boundary``, code 49, slow and
+   tt). About 8 to 18 uV of that is the OTA's finite gain, since the
+   compare runs at ve1 and the loop at 0.6 V, and the rest is the preset
+   release, the comparator and the DAC settling after a code step. So the
+   search leans toward the lower code by about a tenth of an LSB, which
+   shows as three of twenty slow samples one code below the nearest
+   (0.30 to 0.34 mV left), inside the row.
+
+Loop restarted from 0 V after calibration
+   ``x`` floated near ve1 on Ci during calibration and vref sat at 0 V with
+   ``sh`` open, so when ``cal`` fell the integrator started near 0 V and
+   at tt vref reached 1 % only 36 us after ``done`` (design review case
+   D2). ``x`` is now grounded during every preset and ``sh`` follows
+   ``preset`` while calibrating, so the loop starts from ve1 as planned.
+   The start-up bench prints vref's distance from its final value when
+   ``done`` rises (66 to 226 mV, from ve1 down to 0.6 V), and the loop then
+   settles within 100 us of the ramp's end.
+
+Trapezoidal ringing on the summing node
+   At slow the held-code output moved with the maximum step (0.60161 V at
+   50 ns, 0.60234 V at 10 ns, trtol 7). Late in phase 2 ``x`` and vout
+   alternated by about 3 mV from one 10 ns step to the next, and ``p2e``
+   by 10 mV, which is the trapezoidal rule ringing on a stiff node rather
+   than the circuit. With Gear integration the held-code outputs at 50, 20
+   and 10 ns agree within 0.13 mV, the residue those runs still carried.
+   The whole-circuit decks use Gear.
+
+Decided comparator flipped in the calibrating benches
+   At slow, -40 C the start-up bench ended at code 23 and 0.631 V where the
+   search reaches 31. In the trial at code 24 vout stood 0.52 V above ve1
+   and the comparator decided high, then turned low one 7 ns time step
+   before the preset edge and stayed low. Over that step neither vout, ve1
+   nor preset moved. The latch holds either state while its clock is high,
+   and with trtol 7 a long step can land on the other one. The whole
+   circuit held at that trial keeps its decision with steps of 20, 5, 1 and
+   0.2 ns (``make preset_edge``), and the start-up run keeps it with steps
+   of 10 ns or less, so the flip is numerical. The same had happened with
+   the trapezoidal rule at tt with +25 mV planted (code 45, ``sat`` low).
+   Every bench that calibrates with the logic (start-up, offset, line
+   regulation, the planted start-up) runs Gear with steps of at most 10 ns.
+   15 ns still lost a decision at another trial. Halving the step from
+   20 ns cost little, because the truncation-error control sets most steps.
+
+Offset bench wait
+   The offset bench starts with the supply settled, so the logic's 12-cycle
+   wait for the bias start-up has nothing to wait for. The bench gives the
+   logic ten 10 MHz edges of its own for the first part of the wait while
+   the analog part sits in preset, then runs the last wait cycle at
+   500 kHz as the circuit does, and ``done`` rises at 17.4 us instead of
+   39.0 us.
+
+Line regulation at slow, term by term
+   The output rose 1.71 mV from 1.4 to 1.98 V with the code held at slow.
+   The held-code record splits the change into terms at the output. The
+   phase-2 settling shortfall gave 1.56 mV, the OTA's static error
+   0.65 mV, dVBE 0.40 mV and the top-plate switch charge -0.52 mV. The dummy
+   on ``x`` returned to ``x`` exactly what it took, so the part of xts2's
+   channel charge that went to ``ts`` was grounded in phase 1 and left
+   -1.45 and -2.35 fC a cycle at the two supplies (design review case D3).
+   With the half-size dummy on ``ts`` the charge is -0.06 and -0.08 fC, and
+   with the OTA change above the held record reads 1.39 mV. The largest
+   term left is the OTA's static error (0.79 mV).
+
+Output sits high once the systematic errors are gone
+   The switch charge and the settling shortfall used to pull the output
+   down by about 3 mV, and the counts 24:230:49 were centred with them in.
+   At tt, 27 C the output is now 0.6081 V, 0.9 mV inside the window. One C2
+   unit moves the output by about 1.1 mV at 27 C and tilts the curve, so
+   the counts are left as they are until the extracted array gives its own
+   ratios.
 
 Nominal trim ends in a tie
    With no mismatch the OTA's offset is near zero, so the first trial (code
