@@ -32,6 +32,10 @@ PSR_POINTS := 1e3,1e4,1e5,2e5,4.9e5,5e5,5.1e5,9.9e5,1e6,1.01e6,2e6
 psr: all
 	signoff sim $(RECORDS) psr --corner tt --at fripple=$(PSR_POINTS) -j 2 --out $(RECORDS_OUT)/psr
 
+# line regulation with the code held, term by term
+linereg_held: all
+	signoff sim $(RECORDS) linereg_held --corner tt,slow,fast -j 2 --out $(RECORDS_OUT)/linereg_held
+
 MISMATCH_SEED ?= 1
 
 mismatch: all
