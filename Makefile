@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup psr mismatch boundary harness offset_loop preset_edge crossings clean
+.PHONY: all caps logic test signoff startup psr linereg_held mismatch boundary harness offset_loop preset_edge crossings clean
 
 all: caps logic
 
