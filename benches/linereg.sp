@@ -37,12 +37,11 @@ cload vref 0 5p
 
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
-* The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-* At trtol 7 the trapezoidal rule rings from point to point on the summing node late in
+* With trtol 7 one solver step can throw the comparator's latch into its other state while
+* none of its inputs moves, so trtol 3 is used, with steps of at most 10 ns. Gear integration
+* is used because the trapezoidal rule rings from point to point on the summing node late in
 * phase 2 (about 1.7 mV at 10 ns steps), which moved the held-code figure at slow by 0.4 mV.
-* Gear integration does not ring. Steps of at most 10 ns keep the calibration's decisions,
-* as in the start-up bench.
-.option klu xtrtol=7 method=gear
+.option klu xtrtol=3 method=gear
 
 .control
 set num_threads=1

@@ -82,10 +82,11 @@ sx x 0 hold 0 holdswitch
 
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
-* The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-* With trtol 7 a long step can land a decided comparator's latch in its other state, as in
-* the start-up bench, so Gear integration with steps of at most 10 ns is used.
-.option klu xtrtol=7 method=gear
+* With trtol 7 one solver step can throw the comparator's latch into its other state while
+* none of its inputs moves (slow, -40 C near the preset edge, and ff, 1.4 V, -40 C at a
+* clock edge), so trtol 3 is used, with Gear integration and steps of at most 10 ns. It costs
+* about 5 % more than trtol 7.
+.option klu xtrtol=3 method=gear
 
 .control
 set num_threads=1

@@ -31,11 +31,11 @@ cload vref 0 5p
 
 * KLU runs these whole-circuit transients about a fifth faster than the default solver.
 * ngspice cuts trtol to 1 when the deck holds XSPICE devices, which triples the time points.
-* The logic's bridges have their own breakpoints, so the analog default of 7 is restored.
-* With trtol 7 a long step near the preset edge can flip the comparator's latch after it has
-* decided, which no finer step repeats (trapezoidal rule at tt with +25 mV planted, Gear with
-* 20 ns and 15 ns steps at slow, -40 C). Gear with steps of at most 10 ns keeps every decision.
-.option klu xtrtol=7 method=gear
+* With trtol 7 one solver step can throw the comparator's latch into its other state while
+* none of its inputs moves (slow, -40 C near the preset edge, and ff, 1.4 V, -40 C at a
+* clock edge), so trtol 3 is used, with Gear integration and steps of at most 10 ns. It costs
+* about 5 % more than trtol 7.
+.option klu xtrtol=3 method=gear
 
 .control
 set num_threads=1
