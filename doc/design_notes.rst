@@ -138,6 +138,21 @@ Offset moved with supply at ss, 1.4 V
    have caused them. The LVT mirror was not run again, and this term stays
    the largest of the line regulation at slow.
 
+Trim step grew hot after the OTA current was raised
+   Raising the OTA current by half and cutting the DAC reference bank to
+   57 units took the pair closer to moderate inversion. The step at 125 C
+   came out 3.8 % larger than at -40 C at tt and 6.0 % at ff. A planted
+   offset does not change with temperature, so with +-10 mV planted this
+   came to about 0.6 mV of residual when the code found at one end was
+   held at the other, and row ``trim_drift`` read 0.703 mV at fast. The
+   CTAT part of the DAC reference now has a larger share (9 resistor units,
+   459 kOhm, 0.81 of 1.28 uA at tt, 27 C), and the bank has 66 units to
+   keep the LSB. The step now grows 0.6 % from -40 to 125 C at tt and
+   2.7 % at ff and shrinks 2.1 % at ss, and ``trim_drift`` reads at most
+   0.43 mV. The LSB now follows the resistor corner more closely, so the
+   crossings limit the unit count (0.514 to 0.589 mV against 0.51 to
+   0.6 mV).
+
 Supply ripple through the input pair's wells
    The LVT pair runs in weak inversion with its wells on vdd, where much of
    its gate capacitance is to the well. Ripple on the wells moved the
@@ -236,18 +251,25 @@ Trapezoidal ringing on the summing node
 Decided comparator flipped in the calibrating benches
    At slow, -40 C the start-up bench ended at code 23 and 0.631 V where the
    search reaches 31. In the trial at code 24 vout stood 0.52 V above ve1
-   and the comparator decided high, then turned low one 7 ns time step
+   and the comparator decided high, then turned low in one 7 ns time step
    before the preset edge and stayed low. Over that step neither vout, ve1
-   nor preset moved. The latch holds either state while its clock is high,
-   and with trtol 7 a long step can land on the other one. The whole
-   circuit held at that trial keeps its decision with steps of 20, 5, 1 and
-   0.2 ns (``make preset_edge``), and the start-up run keeps it with steps
-   of 10 ns or less, so the flip is numerical. The same had happened with
-   the trapezoidal rule at tt with +25 mV planted (code 45, ``sat`` low).
-   Every bench that calibrates with the logic (start-up, offset, line
-   regulation, the planted start-up) runs Gear with steps of at most 10 ns.
-   15 ns still lost a decision at another trial. Halving the step from
-   20 ns cost little, because the truncation-error control sets most steps.
+   nor preset moved. The whole circuit held at that trial keeps its
+   decision with steps of 20, 5, 1 and 0.2 ns (``make preset_edge``), so
+   the flip is numerical. Steps of at most 10 ns cured that case, but at
+   ff, 1.4 V, -40 C with low resistance and capacitance the search then
+   ended at code 15. There the comparator had decided every trial right
+   within 1 ns, also with vout at 1.36 V, and held the bit-4 decision for a
+   whole microsecond. Then, in one 1.4 ns step just after clk rose, both
+   StrongARM outputs and the NAND latch jumped to the opposite state with
+   no input, clock or supply change. The latch holds either state while
+   its clock is high, and its nodes carry so little charge that with trtol
+   7 the truncation-error test does not see the jump. Every bench that
+   calibrates with the logic (start-up, offset, line regulation, the
+   planted start-up) now runs Gear with trtol 3 and steps of at most
+   10 ns. Both failing points then find code 31, at about 5 % more CPU than
+   trtol 7 (207 CPU seconds a start-up run). The comparator bench gained
+   four decisions with an input 30 mV from either rail, read through the
+   evaluate phase, and they pass at every corner.
 
 Offset bench wait
    The offset bench starts with the supply settled, so the logic's 12-cycle
