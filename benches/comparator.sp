@@ -1,4 +1,4 @@
-Comparator bench, 1 mV decisions both ways
+Comparator bench, 1 mV decisions both ways, large differentials near the rails
 
 vsup vdd 0 {vdd}
 
@@ -8,7 +8,10 @@ bcm cm 0 v = 0.712 - 0.00176*(temper - 27)
 
 * differential input, changed while the clock is low
 vdiff diff 0 pwl(0 1m 2.5u 1m 2.505u -1m 4.5u -1m 4.505u 1m 6.5u 1m 6.505u -1m)
-binp inps 0 v = v(cm) + 0.5*v(diff)
+
+* inp near a rail, as the OTA output is during a search step far from the answer
+vrail rail 0 pwl(0 0 8.5u 0 8.505u 1 10.5u 1 10.505u -1 12.5u -1 12.505u 1 14.5u 1 14.505u -1)
+binp inps 0 v = v(rail) > 0.5 ? {vdd} - 0.03 : (v(rail) < -0.5 ? 0.03 : v(cm) + 0.5*v(diff))
 binm inms 0 v = v(cm) - 0.5*v(diff)
 
 * sources and loads
@@ -26,7 +29,7 @@ xdut vdd 0 inp inm clk q comparator
 .control
 set num_threads=1
 save v(vdd) v(clk) v(q) i(vsup)
-tran 0.05n 8u
+tran 0.05n 17u
 let vhalf = 0.5*v(vdd)[0]
 
 * decisions 200 ns after each rising edge
@@ -47,6 +50,22 @@ let delay_ns = 1e9*max(tfall, trise)
 meas tran iidle avg i(vsup) from=2.6u to=2.95u
 let idle_na = 1e9*abs(iidle)
 
-print wrong_decisions delay_ns idle_na
+* near the rails, at the decision, late in the evaluate phase and while the clock is low
+let rail_wrong_decisions = 0
+let edge = 9u
+let expected = 1
+while edge lt 16u
+  foreach offset 200n 990n 1950n
+    let at = edge + $offset
+    meas tran level find v(q) at=$&at
+    if (level gt vhalf) ne expected
+      let rail_wrong_decisions = rail_wrong_decisions + 1
+    end
+  end
+  let edge = edge + 2u
+  let expected = 1 - expected
+end
+
+print wrong_decisions delay_ns idle_na rail_wrong_decisions
 .endc
 .end
