@@ -176,7 +176,9 @@ run on their own. Each finding below is a failing case of the landed circuit.
      - ``x`` is grounded during every preset (``xxg`` in ``sc_array``), so
        Ci holds ve1 when the loop is released, and ``sh`` follows ``preset``
        while calibrating, so vref and its load sit at ve1 too. At tt the
-       settling time fell from 74 to 62 us after the end of the ramp.
+       settling time fell from 74 to 62 us after the end of the ramp. The
+       line regulation bench reads its windows at 130 to 140 us and 195 to
+       205 us, past the settling at slow.
      - Row ``startup_settle``; ``startup.done_error_mv`` prints vref's
        distance from its final value when ``done`` rises; ``phases``
        bench checks ``sh`` high during a preset

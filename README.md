@@ -74,7 +74,19 @@ The tests: pytest, then the whole sign-off run on `signoff/navrix.toml`:
     make test
 
 `make test` is what CI runs (`.ci/run`, which first installs what the checks
-use).
+use). Records too long for CI have targets of their own, and their results are
+below:
+
+| Target | Record |
+| --- | --- |
+| `make psr` | vref under 20 mV of supply ripple from 1 kHz to 2 MHz, tt, code held |
+| `make mismatch` | whole-circuit start-up of five fixed-seed mismatch samples at slow, against the model |
+| `make linereg_held` | line regulation with the code held, term by term, at tt, slow and fast |
+| `make boundary` | calibration compare against the closed-loop residual across one decision boundary, slow and tt |
+| `make harness` | code found by the offset bench against the code found by the whole circuit, +-10 mV planted, slow |
+| `make offset_loop` | offset read at a held code against the summing node of the running loop, slow and tt |
+| `make preset_edge` | a decided comparator through the preset edge at four maximum steps, slow, -40 C |
+| `make crossings` | each block's shortest bench at the four crossings of `signoff/crossings.toml` (doc/crossings.rst) |
 
 ## Tools
 
@@ -95,7 +107,8 @@ use).
 | `logic/` | `navrix_cal.sv` and its self-checking testbench |
 | `navrix/vpp.py` | VPP unit capacitance from the kit's metal stack; writes `cells/sc_array_caps.sp` |
 | `navrix/model.py`, `navrix/model_bench.py` | behavioural model of the reference, fitted from block simulations at each corner |
-| `navrix/held_code.py` | calibrates with the logic in one ngspice run, then reruns with the code held (temperature and trim-drift benches) |
+| `navrix/held_code.py` | calibrates with the logic, then reads the offset at held codes in the same run (offset and trim-drift benches) or reruns with the code held (temperature bench) |
+| `navrix/mismatch.py` | the whole-circuit mismatch record against the model |
 | `flow/` | OpenROAD flow configuration, constraints and script for the logic |
 | `benches/` | ngspice decks, one a bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the list of open items |
