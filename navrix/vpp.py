@@ -31,7 +31,7 @@ NEIGHBOURS = {"m1": ("li", "m2"), "m2": ("m1", "m3"), "m3": ("m2", "m4"), "m4": 
 CAP_VARIANTS = {"nom": "()", "low": "(hrlc)", "high": "(hrhc)"}
 
 # Unit counts of the three capacitors
-UNITS = {"C1": 24, "C2": 230, "C3": 49}
+UNITS = {"C1": 24, "C2": 227, "C3": 49}
 
 
 class StackError(ValueError):
