@@ -291,13 +291,17 @@ Line regulation at slow, term by term
    with the OTA change above the held record reads 1.39 mV. The largest
    term left is the OTA's static error (0.79 mV).
 
-Output sits high once the systematic errors are gone
+Output sat high once the systematic errors were gone
    The switch charge and the settling shortfall used to pull the output
    down by about 3 mV, and the counts 24:230:49 were centred with them in.
-   At tt, 27 C the output is now 0.6081 V, 0.9 mV inside the window. One C2
-   unit moves the output by about 1.1 mV at 27 C and tilts the curve, so
-   the counts are left as they are until the extracted array gives its own
-   ratios.
+   After the fixes the output read 0.6081 V at tt, 27 C, and at the
+   crossing of ss transistors with low resistance and capacitance it left
+   the window at 27 C (0.6094 V). One C2 unit moves the output by about
+   1.1 mV at 27 C, 0.85 mV at -40 C and 1.45 mV at 125 C, so fewer units
+   lower the output and tilt the curve. C2 now has 227 units, which lowers
+   the output by about 3.3 mV at 27 C and raises the box figure at tt by
+   an estimated 10 ppm/C, a trade of the stretch goal for room in the
+   window. The counts will be fitted again to the extracted array.
 
 Nominal trim ends in a tie
    With no mismatch the OTA's offset is near zero, so the first trial (code

@@ -41,7 +41,8 @@ row says so and the item stands in ``signoff/pending``.
      - Counts 24:270:50 give 0.632 V and about 220 ppm/C with the kit's pnp.
      - serious
      - C1/C3 = 24/49, C2 near 230 units, fixed from the first temperature
-       sweep at tt.
+       sweep at tt, and set to 227 once the systematic errors of cases D3
+       and D4 were removed.
      - Rows ``vout_typical``, ``vout``, ``tc``; the ``tempco`` bench
    * - R4
      - Nothing drove the comparator clock or ``calb``.
