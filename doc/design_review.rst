@@ -202,8 +202,8 @@ run on their own. Each finding below is a failing case of the landed circuit.
        values and a 2 kOhm stand-in for ``sh``.
      - serious
      - The OTA runs at 1.5 times the current (tail 9 p-units, folding
-       sinks 13 a side), with the DAC reference bank scaled to keep the
-       trim span. The settling term fell from -313 and -95 uV to -77 and
+       sinks 13 a side), with the DAC reference reworked to keep the trim
+       span and its temperature tracking. The settling term fell from -313 and -95 uV to -77 and
        -14 uV. ``stability`` now uses the real switches, the generated
        capacitor cell and the pnp core.
      - ``linereg_held`` record (v(x) 2 ns before each fall of p2e, and the
