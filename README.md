@@ -21,46 +21,57 @@ come from outside.
 ## Results
 
 The table is `spec/table.md` of the whole sign-off run made with `.ci/run` on a clean clone of
-this tree on 2026-12-25 (`signoff run signoff/navrix.toml`, last line SIGNOFF OPEN, the three
-planted faults caught). Every figure comes from the schematic: no block is drawn yet, so no row
-is held to an extracted netlist. The model rows come from the behavioural model, fitted at each
-corner from block simulations of the same run. The corners are tt (tt, 1.8 V, 27 C), slow (ss,
-1.4 V, -40 C) and fast (ff, 1.98 V, 125 C). Rows listed in `signoff/pending` are open and are
-printed with their figures; stretch rows gate nothing.
+commit 87be45b on 2026-12-25 (`signoff run signoff/navrix.toml`). Every figure comes from the
+schematic: no block is drawn yet, so no row is held to an extracted netlist. The model rows come
+from the behavioural model, fitted at each corner from block simulations of the same run. The
+corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.4 V, -40 C, res and cap high) and fast (ff, 1.98 V,
+125 C, res and cap low). The row `offset` ran 20 mismatch samples at each of the three corners, 60
+in all. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output after calibration, whole circuit, typical corner alone | at least 0.591, at most 0.609 | 0.60144 | V | tt | 0.60144 | 0.60144 | met on the schematic |
-| output within 1.5% of 0.600 V after calibration, whole circuit, every corner and temperature | at least 0.591, at most 0.609 | 0.60503 | V | slow temp=27 | 0.59824 | 0.60503 | met on the schematic |
+| output after calibration, whole circuit, typical corner alone | at least 0.591, at most 0.609 | 0.60459 | V | tt | 0.60459 | 0.60459 | met on the schematic |
+| output within 1.5% of 0.600 V after calibration, whole circuit, every corner and temperature | at least 0.591, at most 0.609 | 0.60476 | V | slow temp=27 | 0.59719 | 0.60476 | met on the schematic |
 | done raised, from the end of a 10 us supply ramp | at most 100 | 38.006 | us | slow | 38.005 | 38.006 | met on the schematic |
-| output within 1% of its final value, from the end of a 10 us supply ramp | at most 100 | 78.189 | us | slow | 70.214 | 78.189 | met on the schematic |
-| self-biased current reference within 5% of its final current, worse of a 10 us and a 1 ms supply ramp | at most 20 | 4.25 | us | slow | 1.33 | 4.25 | met on the schematic |
-| magnitude of the OTA input offset left after calibration | at most 0.6 | 0.4876 | mV | tt sample 18 | 0.019822 | 0.4876 | met on the schematic |
-| box method, -40 to 125 C | at most 60 | 31.573 | ppm/C | tt | 31.573 | 31.573 | met on the schematic |
-| box method, -40 to 125 C | at most 30 | 31.573 | ppm/C | tt | 31.573 | 31.573 | missed on the schematic (stretch) |
-| output change from a 1.4 V to a 1.98 V supply | at most 2 | 2.2861 | mV | slow | 0.1209 | 2.2861 | missed on the schematic |
-| mean supply current after calibration, clock running | at most 40 | 25.022 | uA | tt | 25.022 | 25.022 | met on the schematic |
-| OTA loop phase margin, worse of the hold and transfer phases, with the output load | at least 45 | 75.501 | deg | slow | 75.501 | 77.124 | met on the schematic |
-| largest model-to-transistor output difference at -40, 27 and 125 C | at most 2 | 0.8293 | mV | tt | 0.4334 | 0.8293 | met on the schematic |
+| output within 1% of its final value, from the end of a 10 us supply ramp | at most 100 | 70.209 | us | slow | 56.027 | 70.209 | met on the schematic |
+| self-biased current reference within 5% of its final current, worse of a 10 us and a 1 ms supply ramp | at most 20 | 2.11 | us | slow | 0.53 | 2.11 | met on the schematic |
+| magnitude of the OTA input offset left after calibration | at most 0.6 | 0.328 | mV | slow sample 8 | 0.00736 | 0.328 | met on the schematic |
+| box method, -40 to 125 C | at most 60 | 37.868 | ppm/C | tt | 37.868 | 37.868 | met on the schematic |
+| box method, -40 to 125 C | at most 30 | 37.868 | ppm/C | tt | 37.868 | 37.868 | missed on the schematic (stretch) |
+| output change from a 1.4 V to a 1.98 V supply | at most 2 | 1.2031 | mV | slow | 0.3141 | 1.2031 | met on the schematic |
+| mean supply current after calibration, clock running | at most 40 | 29.151 | uA | tt | 29.151 | 29.151 | met on the schematic |
+| OTA loop phase margin, worse of the hold and transfer phases, with the output load | at least 45 | 81.158 | deg | tt | 81.158 | 101.58 | met on the schematic |
+| largest model-to-transistor output difference at -40, 27 and 125 C | at most 2 | 0.5472 | mV | slow | 0.1909 | 0.5472 | met on the schematic |
 | share of 2000 model mismatch samples within 2% of 0.600 V at 1.4 V, -40 C | at least 99 | 100 | % | slow | 100 | 100 | met on the schematic |
-| integrated kT/C output noise, an estimate from .noise | at most 50 | 379.3 | uVrms | tt | 379.3 | 379.3 | missed on the schematic (stretch) |
+| integrated kT/C output noise, an estimate from .noise | at most 50 | 381.34 | uVrms | tt | 381.34 | 381.34 | missed on the schematic (stretch) |
 | self-checking bench around the calibration logic and its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 19.988 | ns | tt | 19.988 | 19.988 | met |
 | worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1711 | ns | tt | 0.1711 | 0.1711 | met |
 | detailed-route DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| trim reach below mid-scale, input-referred, at code 0 | at least 16, at most 19 | 18.508 | mV | slow temp=27 | 17.204 | 18.508 | met on the schematic |
-| trim reach above mid-scale, input-referred, at code 63 | at least 16, at most 19 | 18.481 | mV | slow temp=27 | 17.175 | 18.481 | met on the schematic |
-| trim step, input-referred | at least 0.51, at most 0.6 | 0.58712 | mV | slow temp=27 | 0.54569 | 0.58712 | met on the schematic |
-| residual OTA input offset with a planted input offset of +-10 mV and +-0.1 mV | at most 0.6 | 1.0924 | mV | slow planted=10 | 0.049761 | 1.0924 | missed on the schematic |
+| bias follower loop phase margin, pnp core and OTA on the bias lines | at least 45 | 80.045 | deg | fast temp=125 | 80.045 | 82.2 | met on the schematic |
+| wrong decisions with one input 30 mV from either rail and the other at ve1, read through the evaluate phase | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
+| trim reach below mid-scale, input-referred, at code 0 | at least 16, at most 19 | 16.744 | mV | fast temp=-40 | 16.744 | 17.855 | met on the schematic |
+| trim reach above mid-scale, input-referred, at code 63 | at least 16, at most 19 | 16.712 | mV | fast temp=-40 | 16.712 | 17.826 | met on the schematic |
+| trim step, input-referred | at least 0.51, at most 0.6 | 0.53104 | mV | fast temp=-40 | 0.53104 | 0.56636 | met on the schematic |
+| residual OTA input offset with a planted input offset of +-10 mV and +-0.1 mV | at most 0.6 | 0.23839 | mV | slow planted=10 | 0.02896 | 0.23839 | met on the schematic |
 | sat raised for a planted input offset of +-25 mV, beyond the trim span | at least 1 | 1 |  | tt planted=25 | 1 | 1 | met on the schematic |
-| residual OTA input offset at 125 C with the code found at -40 C, and the reverse, planted offsets of +-10 mV | at most 0.6 | 0.93072 | mV | slow planted=10 tcal=125 | 0.03377 | 0.93072 | missed on the schematic |
+| residual OTA input offset at 125 C with the code found at -40 C, and the reverse, planted offsets of +-10 mV | at most 0.6 | 0.66233 | mV | fast planted=-10 tcal=-40 | 0.01044 | 0.66233 | missed on the schematic |
 
-The whole run took 41 minutes on 8 cores (the spec check 31 minutes, the faults 9.5), against
-the 30 minutes that CI aims at. Most of it is the 60 mismatch samples and 18 planted cases of the
-offset bench. A whole-circuit start-up run (130 us) took 3.6 minutes on one thread on an idle
-machine with the sparse solver, against the 2 minutes the plan budgets; KLU, now set in the
-whole-circuit benches, took about a fifth less in a side-by-side 40 us run.
+That run ended SIGNOFF FAIL on one row, `trim_drift` (0.662 mV at fast with -10 mV planted, the
+code found at -40 C read at 125 C), and the three planted faults were caught. The row is now in
+`signoff/pending`, so the same figures give SIGNOFF OPEN.
+
+### CI time
+
+The run above took 34 min 23 s on 8 cores (the spec check 30.2 min, the faults 4.1 min) and
+248 core-minutes of CPU (14737 s user and 153 s system, from `time`), against the 30 minutes and
+200 core-minutes that CI must stay under. Both are missed and listed in `signoff/pending`. Every
+bench that calibrates with the logic now runs Gear integration with trtol 3 and steps of at most
+10 ns, which its decisions need (design notes, "Decided comparator flipped in the calibrating
+benches"). The largest shares are the twelve whole-circuit start-ups of the `startup` bench (the
+rows without temperatures run the corner's own temperature a second time), the nine more inside
+the `model` bench, and the 90 calibrations of the `offset` and `trim_drift` benches.
 
 ## Running it
 
