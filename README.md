@@ -73,6 +73,35 @@ benches"). The largest shares are the twelve whole-circuit start-ups of the `sta
 rows without temperatures run the corner's own temperature a second time), the nine more inside
 the `model` bench, and the 90 calibrations of the `offset` and `trim_drift` benches.
 
+## Supply ripple
+
+`make psr` holds the trim code at 31 at the typical corner (tt, 1.8 V, 27 C), lets the output settle
+on a quiet supply, then adds a 20 mV (amplitude) sine to vdd and reads vref over whole beat periods
+of the ripple against the nearest clock harmonic. The clock comes from a quiet source. The record
+below was made at commit 8400c04, with C2 at 230 units and a quiet level of 0.60807 V. C2 has 227
+units since, which lowers the quiet level by about 3.3 mV; the deviations were not run again.
+
+| Ripple (kHz) | Largest deviation (mV) | Peak to peak (mV) | Mean shift (mV) | vref low (V) | vref high (V) | Inside 0.591 to 0.609 V |
+|---|---|---|---|---|---|---|
+| 1 | 0.75 | 1.26 | -0.05 | 0.60732 | 0.60857 | yes |
+| 10 | 1.17 | 2.17 | -0.05 | 0.60707 | 0.60924 | no |
+| 100 | 0.89 | 1.57 | -0.04 | 0.60725 | 0.60896 | yes |
+| 200 | 0.95 | 1.41 | -0.03 | 0.60712 | 0.60886 | yes |
+| 490 | 5.43 | 10.79 | -0.06 | 0.60269 | 0.61350 | no |
+| 500 | 2.09 | 0.54 | -1.94 | 0.60598 | 0.60839 | yes |
+| 510 | 5.42 | 10.70 | -0.05 | 0.60276 | 0.61350 | no |
+| 990 | 1.82 | 3.58 | -0.06 | 0.60631 | 0.60989 | no |
+| 1000 | 0.98 | 0.75 | +0.26 | 0.60796 | 0.60906 | no |
+| 1010 | 1.50 | 2.86 | -0.06 | 0.60669 | 0.60957 | no |
+| 2000 | 0.63 | 0.57 | -0.24 | 0.60772 | 0.60871 | yes |
+
+Near 1 MHz and above the ripple used to reach the summing node through the OTA input pair's wells
+(16.6 mV peak to peak at 990 kHz); the wells are now filtered, and the misses at 10 kHz and near
+1 MHz above come from the quiet level, which sat 0.9 mV under the window's top. Ripple within about
+10 kHz of the clock frequency moves vref by 5.4 mV and is open: the bias follower passes only part
+of the ripple to pbias, and the two pnp branches are read half a clock period apart, so the current
+ripple reaches dVBE (design notes, "Ripple near 500 kHz still reaches dVBE").
+
 ## Running it
 
 The main bench, start-up and calibration of the whole circuit at the typical
