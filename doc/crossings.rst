@@ -1,13 +1,249 @@
 Crossings
 =========
 
-Each block's shortest bench was run once outside CI at the crossings of the
-supply, temperature and process ranges that the three sign-off corners do not
-reach. The runs are hand runs with the kit's ss, tt and ff sections and the
-passive corners that sign-off pairs with them (res and cap high with ss, low
-with ff). Passive corners against the other transistor corners (for example ss
-transistors with low resistance) were not run, and that item stays in
-``signoff/pending``.
+The three sign-off corners pair each transistor corner with one end of the
+supply and temperature ranges and with the passives that move the same way
+(ss with res and cap high, ff with low). ``signoff/crossings.toml`` adds four
+crossings that they do not reach, and each block's shortest bench was run once
+at each of them, outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_lowrc
+     - ss
+     - 1.4 V
+     - -40 C
+     - low
+   * - ff_highrc
+     - ff
+     - 1.98 V
+     - 125 C
+     - high
+   * - fast_low_supply
+     - ff
+     - 1.4 V
+     - 125 C
+     - low
+   * - slow_high_supply
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+
+The benches are those of ``make crossings`` (``bias``, ``bias_loop``,
+``ve_settle``, ``phases``, ``comparator``, ``stability``, ``dac_span``,
+``startup``). Benches whose rows name temperatures ran at -40, 27 and 125 C
+with the crossing's process, supply and passives, the others at the crossing's
+own temperature. Every figure is from the schematic.
+
+Every bench below ran at commit 8400c04 (``signoff sim signoff/crossings.toml
+BENCHES --corner C -j 1``, one call a crossing), with C2 at 230 units. C2
+touches the capacitor loads of ``stability``, ``bias_loop`` and ``ve_settle``
+and the output of ``startup``. At ss_lowrc row ``vout`` missed at 27 C
+(0.6094 V), which is why C2 went to 227 units (design notes, "Output sat high
+once the systematic errors were gone"). With 227 units the same point reads
+0.6060 V (``signoff sim signoff/crossings.toml startup --corner ss_lowrc --at
+temp=27``, commit 716493e). The other start-up points were not run again with
+227 units. By the weight of a C2 unit they sit about 3.3 mV lower at 27 C,
+2.6 mV lower at -40 C and 4.4 mV lower at 125 C. The crossing ff_highrc was
+not run on these cells. Its last run, on the cells before the OTA current, the
+DAC reference and C2 changed, met every row (bias start-up 1.25 us, bias loop
+86.0 to 88.2 degrees, OTA 77.4 degrees, vout 0.5975 to 0.6021 V with code 31).
+Both gaps stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 52 20
+
+   * - Crossing
+     - Bench
+     - Figures
+     - Rows
+   * - ss_lowrc
+     - ``bias``
+     - start 2.65 us, core 8.57 uA, VBE1 0.8307 V, p-source VSD 0.163 V
+     - ``bias_startup`` met
+   * -
+     - ``bias_loop``
+     - -40 C: 78.2 deg at 0.33 MHz; 27 C: 78.6 deg at 0.352 MHz; 125 C: 77.5 deg at 0.344 MHz
+     - ``bias_loop`` met
+   * -
+     - ``ve_settle``
+     - end-of-phase error ve1 0.088 uV, ve8 0.0492 uV
+     - no row
+   * -
+     - ``phases``
+     - non-overlap 14.5 and 14.9 ns, early phases lead 5.65 and 5.46 ns
+     - no row
+   * -
+     - ``comparator``
+     - -40 C: 0 wrong at 1 mV, 0 near the rails, 6.65 ns; 27 C: 0 wrong at 1 mV, 0 near the rails, 7.12 ns; 125 C: 0 wrong at 1 mV, 0 near the rails, 27.7 ns
+     - ``comparator_rail`` met
+   * -
+     - ``stability``
+     - 102 deg
+     - ``stability`` met
+   * -
+     - ``dac_span``
+     - -40 C: span 17.8 and 17.7 mV, LSB 0.564 mV; 27 C: span 18.6 and 18.5 mV, LSB 0.589 mV; 125 C: span 18.4 and 18.3 mV, LSB 0.583 mV
+     - ``dac_span_low`` met, ``dac_span_high`` met, ``dac_lsb`` met
+   * -
+     - ``startup``
+     - -40 C: 0.60571 V, code 31, settled 64.2 us; 27 C: 0.60937 V, code 31, settled 60.1 us; 125 C: 0.60764 V, code 31, settled 56.1 us
+     - ``vout`` missed, ``startup_done`` met, ``startup_settle`` met
+   * - fast_low_supply
+     - ``bias``
+     - start 2.81 us, core 10.2 uA, VBE1 0.5352 V, p-source VSD 0.347 V
+     - ``bias_startup`` met
+   * -
+     - ``bias_loop``
+     - -40 C: 80.8 deg at 0.407 MHz; 27 C: 80.9 deg at 0.387 MHz; 125 C: 79.3 deg at 0.36 MHz
+     - ``bias_loop`` met
+   * -
+     - ``ve_settle``
+     - end-of-phase error ve1 0.0234 uV, ve8 0.0417 uV
+     - no row
+   * -
+     - ``phases``
+     - non-overlap 10.9 and 11 ns, early phases lead 6.39 and 6.22 ns
+     - no row
+   * -
+     - ``comparator``
+     - -40 C: 0 wrong at 1 mV, 0 near the rails, 3.21 ns; 27 C: 0 wrong at 1 mV, 0 near the rails, 3.31 ns; 125 C: 0 wrong at 1 mV, 0 near the rails, 13.2 ns
+     - ``comparator_rail`` met
+   * -
+     - ``stability``
+     - 84.6 deg
+     - ``stability`` met
+   * -
+     - ``dac_span``
+     - -40 C: span 17.9 and 17.8 mV, LSB 0.566 mV; 27 C: span 18.2 and 18.2 mV, LSB 0.577 mV; 125 C: span 18 and 18 mV, LSB 0.57 mV
+     - ``dac_span_low`` met, ``dac_span_high`` met, ``dac_lsb`` met
+   * -
+     - ``startup``
+     - -40 C: 0.60492 V, code 31, settled 64.1 us; 27 C: 0.60724 V, code 31, settled 58.3 us; 125 C: 0.60459 V, code 31, settled 56.1 us
+     - ``vout`` met, ``startup_done`` met, ``startup_settle`` met
+   * - slow_high_supply
+     - ``bias``
+     - start 1.29 us, core 5.9 uA, VBE1 0.8295 V, p-source VSD 0.21 V
+     - ``bias_startup`` met
+   * -
+     - ``bias_loop``
+     - -40 C: 82.1 deg at 0.334 MHz; 27 C: 83.2 deg at 0.3 MHz; 125 C: 82.4 deg at 0.269 MHz
+     - ``bias_loop`` met
+   * -
+     - ``ve_settle``
+     - end-of-phase error ve1 0.0984 uV, ve8 0.03 uV
+     - no row
+   * -
+     - ``phases``
+     - non-overlap 14.3 and 14.4 ns, early phases lead 8.43 and 8.36 ns
+     - no row
+   * -
+     - ``comparator``
+     - -40 C: 0 wrong at 1 mV, 0 near the rails, 2.22 ns; 27 C: 0 wrong at 1 mV, 0 near the rails, 5.77 ns; 125 C: 0 wrong at 1 mV, 0 near the rails, 35.1 ns
+     - ``comparator_rail`` met
+   * -
+     - ``stability``
+     - 79.5 deg
+     - ``stability`` met
+   * -
+     - ``dac_span``
+     - -40 C: span 17.1 and 17.1 mV, LSB 0.542 mV; 27 C: span 17.3 and 17.2 mV, LSB 0.548 mV; 125 C: span 16.8 and 16.7 mV, LSB 0.532 mV
+     - ``dac_span_low`` met, ``dac_span_high`` met, ``dac_lsb`` met
+   * -
+     - ``startup``
+     - -40 C: 0.6068 V, code 31, settled 70.1 us; 27 C: 0.6087 V, code 31, settled 64.1 us; 125 C: 0.6024 V, code 32, settled 60 us
+     - ``vout`` met, ``startup_done`` met, ``startup_settle`` met
+
+
+Harness against the whole circuit
+---------------------------------
+
+The offset bench calibrates the whole top level from a settled supply and then
+reads the residual at held codes. To check that it finds the code the circuit
+finds, both were run at slow (ss, 1.4 V, -40 C) with mismatch off and an offset
+planted at the OTA input (``make harness``, four runs at commit 1511bf2). The
+whole circuit ramps its supply in 10 us and calibrates with the logic
+(``startup_planted``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Planted offset
+     - Code, whole circuit
+     - Code, offset bench
+     - Residual at that code
+   * - +10 mV
+     - 49
+     - 49
+     - -0.095 mV
+   * - -10 mV
+     - 14
+     - 14
+     - -0.026 mV
+
+The two agree, so the harness needed no other load.
+
+Calibration boundary
+--------------------
+
+``make boundary`` holds code 49 and bisects a planted offset between 5 and
+15 mV, to find where the calibration compare flips and where the closed-loop
+residual with the half unit on crosses zero (commit d591369).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code before the trial
+     - Compare flips at
+     - Closed-loop zero
+     - Difference
+     - Of which finite gain
+   * - slow
+     - 49
+     - 9.8367 mV
+     - 9.8027 mV
+     - 0.034 mV
+     - 0.018 mV
+   * - slow
+     - 50, stepped at the rising edge
+     - 9.8642 mV
+     - 9.8027 mV
+     - 0.062 mV
+     - 0.018 mV
+   * - tt
+     - 49
+     - 9.7067 mV
+     - 9.6638 mV
+     - 0.043 mV
+     - 0.008 mV
+   * - tt
+     - 50, stepped at the rising edge
+     - 9.7299 mV
+     - 9.6638 mV
+     - 0.066 mV
+     - 0.008 mV
+
+The compare leans toward the lower code by about a tenth of an LSB, which is
+the OTA's finite gain (the compare runs at ve1, the loop at 0.6 V) plus the
+preset release, the comparator and the DAC settling after a code step. No part
+was changed for it.
+
+Earlier hand runs
+-----------------
+
+Before the OTA current, DAC reference, top-plate dummy and C2 count changed,
+the first landed circuit was run by hand at the points below, with the passives
+that sign-off pairs with each transistor corner. These figures belong to that
+circuit and were not run again.
 
 .. list-table::
    :header-rows: 1
