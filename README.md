@@ -150,8 +150,8 @@ below:
 | `navrix/held_code.py` | calibrates with the logic, then reads the offset at held codes in the same run (offset and trim-drift benches) or reruns with the code held (temperature bench) |
 | `navrix/mismatch.py` | the whole-circuit mismatch record against the model |
 | `flow/` | OpenROAD flow configuration, constraints and script for the logic |
-| `benches/` | ngspice decks, one a bench |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the list of open items |
+| `benches/` | ngspice decks, one a bench; `records.toml` and `calibration.toml` list the records run outside CI |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, the list of open items, and `crossings.toml` with the crossing corners |
 | `doc/` | design review, design notes, crossing runs |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them |
