@@ -102,6 +102,31 @@ Near 1 MHz and above the ripple used to reach the summing node through the OTA i
 of the ripple to pbias, and the two pnp branches are read half a clock period apart, so the current
 ripple reaches dVBE (design notes, "Ripple near 500 kHz still reaches dVBE").
 
+## Whole-circuit mismatch
+
+`make mismatch` calibrates and settles five fixed-seed mismatch samples (seed 1) of the whole
+circuit at the slow corner (ss, 1.4 V, -40 C) and compares each with the behavioural model given
+that sample's VBE1, dVBE and summing-node residual, each read as a shift from the same reads
+without mismatch. The record below was made at commit e8b6157, on the cells before the OTA
+current, the top-plate dummy, the DAC reference and C2 changed, with the trapezoidal rule at
+trtol 7 in the start-up deck. It was not run again on the present cells. Without mismatch the same
+run gave code 31 and 0.601979 V.
+
+| Sample | Code | vout (V) | VBE1 (V) | dVBE (mV) | Residual (mV) | Model (V) | Model error (mV) | Inside 0.591 to 0.609 V |
+|---|---|---|---|---|---|---|---|---|
+| 10001 | 30 | 0.602077 | 0.831983 | 42.317 | 0.163 | 0.602936 | +0.86 | yes |
+| 10002 | 31 | 0.600830 | 0.830965 | 42.161 | 0.114 | 0.601403 | +0.57 | yes |
+| 10003 | 30 | 0.603923 | 0.830022 | 42.504 | 0.507 | 0.604980 | +1.06 | yes |
+| 10004 | 29 | 0.609753 | 0.830902 | 42.470 | 1.305 | 0.610189 | +0.44 | no |
+| 10005 | 31 | 0.599871 | 0.829588 | 42.094 | 0.087 | 0.600250 | +0.38 | yes |
+
+The model follows every sample within 1.06 mV. Sample 10004 is outside the 1.5 % window by
+0.75 mV: its calibration stopped two codes low and left 1.3 mV on the summing node. That run's
+start-up deck used the integration settings under which a decided comparator could flip (design
+notes, "Decided comparator flipped in the calibrating benches"), which may explain the two codes;
+the 20 offset samples at each corner of the sign-off run, on the present benches, leave at most
+0.328 mV.
+
 ## Running it
 
 The main bench, start-up and calibration of the whole circuit at the typical
