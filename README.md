@@ -59,14 +59,16 @@ in all. Stretch rows gate nothing.
 | residual OTA input offset at 125 C with the code found at -40 C, and the reverse, planted offsets of +-10 mV | at most 0.6 | 0.66233 | mV | fast planted=-10 tcal=-40 | 0.01044 | 0.66233 | missed on the schematic |
 
 That run ended SIGNOFF FAIL on one row, `trim_drift` (0.662 mV at fast with -10 mV planted, the
-code found at -40 C read at 125 C), and the three planted faults were caught. The row is now in
-`signoff/pending`, so the same figures give SIGNOFF OPEN.
+code found at -40 C read at 125 C), and the three planted faults were caught. With the row in
+`signoff/pending`, a second `.ci/run` on a clean clone of commit aa4e189 gave the same table and
+ended SIGNOFF OPEN.
 
 ### CI time
 
-The run above took 34 min 23 s on 8 cores (the spec check 30.2 min, the faults 4.1 min) and
-248 core-minutes of CPU (14737 s user and 153 s system, from `time`), against the 30 minutes and
-200 core-minutes that CI must stay under. Both are missed and listed in `signoff/pending`. Every
+The first run above took 34 min 23 s on 8 cores (the spec check 30.2 min, the faults 4.1 min)
+and 248 core-minutes of CPU (14737 s user and 153 s system, from `time`), against the 30 minutes
+and 200 core-minutes that CI must stay under. The second took 35 min 24 s and 247 core-minutes,
+with record runs at the lowest priority beside it. Both are missed and listed in `signoff/pending`. Every
 bench that calibrates with the logic now runs Gear integration with trtol 3 and steps of at most
 10 ns, which its decisions need (design notes, "Decided comparator flipped in the calibrating
 benches"). The largest shares are the twelve whole-circuit start-ups of the `startup` bench (the
