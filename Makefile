@@ -10,10 +10,7 @@ all: caps logic
 include logic/Makefile.inc
 
 # generated netlists
-caps: cells/sc_array_caps.sp cells/pnp_core.sp
-
-cells/pnp_core.sp: cells/gen_pnp_core.py
-	$(PYTHON) cells/gen_pnp_core.py
+caps: cells/sc_array_caps.sp
 
 cells/sc_array_caps.sp: navrix/vpp.py
 	$(PYTHON) -m navrix.vpp --write $@
