@@ -43,7 +43,7 @@ vndrain vdd ndrain 0
 
 .control
 set num_threads=1
-save vdd ve1 ve8 pbias pcasc nbias ncasc i(vicore) i(vibias) i(vpdrain) i(vndrain) xcore.s1a xnload0.source
+save vdd ve1 ve8 pbias pcasc nbias ncasc i(vicore) i(vibias) i(vpdrain) i(vndrain) xcore.s1 xnload0.source
 
 * fast ramp, final value from the last 10 us
 * A core that ends below 3 uA has not started, and is timed as the whole 100 us after the ramp,
@@ -63,7 +63,7 @@ meas tran nunit avg i(vndrain) from=100u to=110u
 meas tran vbe1 avg v(ve1) from=100u to=110u
 meas tran vbe8 avg v(ve8) from=100u to=110u
 meas tran vsupply avg v(vdd) from=100u to=110u
-meas tran psource avg v(xcore.s1a) from=100u to=110u
+meas tran psource avg v(xcore.s1) from=100u to=110u
 meas tran nsource avg v(xnload0.source) from=100u to=110u
 meas tran pbias_v avg v(pbias) from=100u to=110u
 meas tran pcasc_v avg v(pcasc) from=100u to=110u
