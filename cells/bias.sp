@@ -47,12 +47,17 @@ xncsource ncasc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 
 xncdiode0 ncdiode ncasc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=16 is the longest nfet that runs at ss -40 C
 xncdiode1 ncasc ncasc ncdiode vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series for ncasc near 0.97 V
 
-* start-up sense, high while the n-units carry almost nothing
+* start-up sense, high while the n side carries less than a third of a p-unit's current
 xstartpull pullmid nbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ LVT pair, still on at 1.2 V and -40 C, about 0.1 uA once running
 xstartpull2 start nbias pullmid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstartsense start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ n-unit, wins above a few percent of 1 uA
+xstartsense start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3 $ three n-units against one p-unit: start falls once the n side carries the p-units' current
+xstartref start pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p-unit without cascode, keeps start high while the cascodes starve the branches
 
 * start-up kick, LVT so that a half-risen start node already pulls
+* The capacitor lifts start with a fast supply ramp. Without it start sat at 0.2 to 0.4 V
+* during a 10 us ramp, nbias coupled up far enough to release it, and one mismatch sample
+* at ss, -40 C crawled out of a low-current state until 30 us after the ramp.
+xstartcap start vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 0.13 pF, holds start near vdd while vdd rises
 xstartup pbias start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the p-units on
 xkickpcasc pcasc start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the p cascodes
 xkicksense sense start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ releases the follower

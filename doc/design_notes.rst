@@ -61,6 +61,29 @@ Ripple near 500 kHz still reaches dVBE
    73 degrees, but with a light load at ss, -40 C the reference collapsed
    once and took 200 us to start. This case stays open.
 
+Start-up with mismatch at ss, -40 C
+   ``make mismatch`` (5 samples at slow) found two samples far out of the
+   window, 0.5464 and 0.6580 V with codes 48 and 15. In sample 10002 ve1
+   was still 0.17 V when the search began: the compensation capacitor to
+   vdd had dragged the follower up with the 10 us ramp, start sat at 0.2 to
+   0.4 V during the ramp, too low to kick, and nbias, coupled up to 0.59 V,
+   released it at the ramp's end. The loop then crawled until 30 us after
+   the ramp. A 0.13 pF capacitor from start to vdd now holds start high
+   while vdd rises, and that sample runs by 4 us after the ramp. Twenty
+   samples of the bias bench at slow then showed a second fault: on the
+   1 ms ramp sample 18 stayed at 0.15 uA of core current. There pcasc sat
+   at 0.46 V, where the p cascodes barely conduct at ss, -40 C, so the
+   branches starved while nbias stood at 0.55 V, enough for the single
+   n-unit of the start sense to hold start low. The sense now sets three
+   n-units on nbias against a p-unit on pbias with no cascode: start falls
+   only once the n side carries the current the p-units would give, and
+   stays high while a cascode starves a branch. All 20 samples at slow
+   start on both ramps (3.6 to 4.0 us fast), and at tt and fast too. The
+   bias cell draws about 1 uA more. In sample 10004 the search also ended
+   16 codes low, from a decided comparator that flipped in one solver
+   step at the preset edge (design notes, "Decided comparator flipped in
+   the calibrating benches"); a 1 ns maximum step kept that decision.
+
 Comparator and phases
 ---------------------
 
@@ -313,3 +336,31 @@ Nominal trim ends in a tie
    and prints its error both at the circuit's code (``error_mv``) and at its
    own (``error_own_code_mv``, 3.22 mV at fast, 125 C). A quarter-LSB
    systematic offset in the DAC would move the nominal part off the tie.
+
+Trim drift at fast hung on one decision
+   With -10 mV planted at fast, the search at -40 C kept code 12, which
+   leaves 0.319 mV there and 0.662 mV at 125 C, where code 13 leaves
+   -0.214 and 0.116 mV. The last trial sat 0.05 mV from its threshold,
+   inside the tenth of an LSB by which the compare leans toward the lower
+   code (above), and the step grows 2.7 % from -40 to 125 C at ff, 0.34 mV
+   over the 19 codes from mid-scale. After the unit merge below the same
+   search keeps code 13 and the row reads 0.240 mV at fast (``signoff sim``
+   trim_drift at fast). Nothing in the circuit changed the decision; the
+   row still rests on a trial that close to its threshold, and a search
+   one code low at -40 C would again read about 0.66 mV hot.
+
+CI over 30 minutes and 200 core-minutes
+   The clean-clone run took 34 min 23 s on 8 cores and 248 core-minutes.
+   A whole-circuit transient spent 139 of its 197 s loading devices
+   (``rusage`` of the line-regulation deck at tt to 140 us), and 434 of
+   the 750 device instances were the OTA's repeated units (trim DAC,
+   folding sinks, tail), with 72 more in the pnp sources. Units in
+   parallel are now one kit instance with ``mult=N m=N``: ngspice
+   evaluates one device for N, and the kit draws its mismatch once, scaled
+   by 1/sqrt(N), the spread of the N units' sum. 100 copies of a 16-unit
+   DAC group at ss, 1.4 V, -40 C gave 0.75 % sigma in current as one
+   instance and 0.69 % as 16 instances, equal within the sampling error.
+   The top level fell to 377 instances and a start-up at slow from 200 to
+   81 s of CPU, with vout 0.60283 V where it read 0.60285 V. Tried and
+   dropped: device bypass (144 s, vout 1.9 mV off) and a maximum step of
+   20 or 40 ns (8 and 12 % faster).
