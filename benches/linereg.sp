@@ -41,7 +41,11 @@ cload vref 0 5p
 * none of its inputs moves, so trtol 3 is used, with steps of at most 10 ns. Gear integration
 * is used because the trapezoidal rule rings from point to point on the summing node late in
 * phase 2 (about 1.7 mV at 10 ns steps), which moved the held-code figure at slow by 0.4 mV.
-.option klu xtrtol=3 method=gear
+* The comparator's latch nodes hold a few fC, under the default chgtol of 10 fC, so the
+* truncation test did not see them jump: in a mismatch sample at slow a decided comparator
+* flipped in one step at the preset edge and the search ended 16 codes low. With chgtol
+* 1e-15 that decision holds, at about 1.6 times the CPU.
+.option klu xtrtol=3 method=gear chgtol=1e-15
 
 .control
 set num_threads=1

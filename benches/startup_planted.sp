@@ -50,7 +50,11 @@ vplanted inp 0 {planted/1000}
 * none of its inputs moves (slow, -40 C near the preset edge, and ff, 1.4 V, -40 C at a
 * clock edge), so trtol 3 is used, with Gear integration and steps of at most 10 ns. It costs
 * about 5 % more than trtol 7.
-.option klu xtrtol=3 method=gear
+* The comparator's latch nodes hold a few fC, under the default chgtol of 10 fC, so the
+* truncation test did not see them jump: in a mismatch sample at slow a decided comparator
+* flipped in one step at the preset edge and the search ended 16 codes low. With chgtol
+* 1e-15 that decision holds, at about 1.6 times the CPU.
+.option klu xtrtol=3 method=gear chgtol=1e-15
 
 .control
 set num_threads=1

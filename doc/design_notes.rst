@@ -293,6 +293,14 @@ Decided comparator flipped in the calibrating benches
    trtol 7 (207 CPU seconds a start-up run). The comparator bench gained
    four decisions with an input 30 mV from either rail, read through the
    evaluate phase, and they pass at every corner.
+   After the unit merge the flip came back in mismatch sample 10004 at
+   slow: the bit-4 decision held for 43 ns and turned over in one 1.9 ns
+   step as preset rose, and the search ended at code 15. The latch nodes
+   hold a few fC, under ngspice's default chgtol of 10 fC, so the
+   truncation test never sees them. With chgtol 1e-15 (or a 1 ns maximum
+   step) the decision holds and the code is 31. The calibrating benches
+   now set chgtol 1e-15, at about 1.6 times the CPU (a start-up at slow,
+   74 to 118 s).
 
 Offset bench wait
    The offset bench starts with the supply settled, so the logic's 12-cycle
