@@ -42,20 +42,13 @@ The benches are those of ``make crossings`` (``bias``, ``bias_loop``,
 with the crossing's process, supply and passives, the others at the crossing's
 own temperature. Every figure is from the schematic.
 
-Every bench below ran at commit 8400c04 (``signoff sim signoff/crossings.toml
-BENCHES --corner C -j 1``, one call a crossing), with C2 at 230 units. C2
-touches the capacitor loads of ``stability``, ``bias_loop`` and ``ve_settle``
-and the output of ``startup``. At ss_lowrc row ``vout`` missed at 27 C
-(0.6094 V), which is why C2 went to 227 units (design notes, "Output sat high
-once the systematic errors were gone"). With 227 units the same point reads
-0.6060 V (``signoff sim signoff/crossings.toml startup --corner ss_lowrc --at
-temp=27``, commit 716493e). The other start-up points were not run again with
-227 units. By the weight of a C2 unit they sit about 3.3 mV lower at 27 C,
-2.6 mV lower at -40 C and 4.4 mV lower at 125 C. The crossing ff_highrc was
-not run on these cells. Its last run, on the cells before the OTA current, the
-DAC reference and C2 changed, met every row (bias start-up 1.25 us, bias loop
-86.0 to 88.2 degrees, OTA 77.4 degrees, vout 0.5975 to 0.6021 V with code 31).
-Both gaps stay in ``signoff/pending``.
+Every bench below ran at commit b21812d (``make crossings``: ``signoff sim
+signoff/crossings.toml BENCHES --corner C -j 2``, one call a crossing), on the
+cells of the sign-off run in the README. Every row that the benches print is
+met at every crossing. An earlier run, at commit 8400c04 with C2 at 230 units,
+missed ``vout`` at ss_lowrc, 27 C (0.6094 V), which is why C2 went to 227 units
+(design notes, "Output sat high once the systematic errors were gone"); the
+same point now reads 0.60602 V.
 
 .. list-table::
    :header-rows: 1
@@ -67,15 +60,15 @@ Both gaps stay in ``signoff/pending``.
      - Rows
    * - ss_lowrc
      - ``bias``
-     - start 2.65 us, core 8.57 uA, VBE1 0.8307 V, p-source VSD 0.163 V
+     - start 3.29 us, core 8.57 uA, VBE1 0.8307 V, p-source VSD 0.163 V
      - ``bias_startup`` met
    * -
      - ``bias_loop``
-     - -40 C: 78.2 deg at 0.33 MHz; 27 C: 78.6 deg at 0.352 MHz; 125 C: 77.5 deg at 0.344 MHz
+     - -40 C: 78 deg at 0.329 MHz; 27 C: 78.4 deg at 0.351 MHz; 125 C: 77.4 deg at 0.342 MHz
      - ``bias_loop`` met
    * -
      - ``ve_settle``
-     - end-of-phase error ve1 0.088 uV, ve8 0.0492 uV
+     - end-of-phase error ve1 0.0848 uV, ve8 0.0502 uV
      - no row
    * -
      - ``phases``
@@ -95,19 +88,51 @@ Both gaps stay in ``signoff/pending``.
      - ``dac_span_low`` met, ``dac_span_high`` met, ``dac_lsb`` met
    * -
      - ``startup``
-     - -40 C: 0.60571 V, code 31, settled 64.2 us; 27 C: 0.60937 V, code 31, settled 60.1 us; 125 C: 0.60764 V, code 31, settled 56.1 us
-     - ``vout`` missed, ``startup_done`` met, ``startup_settle`` met
-   * - fast_low_supply
+     - -40 C: 0.60307 V, code 31, settled 64.2 us; 27 C: 0.60602 V, code 31, settled 60.1 us; 125 C: 0.60319 V, code 31, settled 56 us
+     - ``vout`` met, ``startup_done`` met, ``startup_settle`` met
+   * - ff_highrc
      - ``bias``
-     - start 2.81 us, core 10.2 uA, VBE1 0.5352 V, p-source VSD 0.347 V
+     - start 1.15 us, core 7.14 uA, VBE1 0.5338 V, p-source VSD 0.341 V
      - ``bias_startup`` met
    * -
      - ``bias_loop``
-     - -40 C: 80.8 deg at 0.407 MHz; 27 C: 80.9 deg at 0.387 MHz; 125 C: 79.3 deg at 0.36 MHz
+     - -40 C: 87 deg at 0.348 MHz; 27 C: 86.8 deg at 0.308 MHz; 125 C: 84.8 deg at 0.276 MHz
      - ``bias_loop`` met
    * -
      - ``ve_settle``
-     - end-of-phase error ve1 0.0234 uV, ve8 0.0417 uV
+     - end-of-phase error ve1 0.0583 uV, ve8 0.021 uV
+     - no row
+   * -
+     - ``phases``
+     - non-overlap 18.1 and 18.2 ns, early phases lead 12 and 12.1 ns
+     - no row
+   * -
+     - ``comparator``
+     - -40 C: 0 wrong at 1 mV, 0 near the rails, 1.29 ns; 27 C: 0 wrong at 1 mV, 0 near the rails, 3.25 ns; 125 C: 0 wrong at 1 mV, 0 near the rails, 17.3 ns
+     - ``comparator_rail`` met
+   * -
+     - ``stability``
+     - 81.3 deg
+     - ``stability`` met
+   * -
+     - ``dac_span``
+     - -40 C: span 16.4 and 16.3 mV, LSB 0.519 mV; 27 C: span 16.7 and 16.7 mV, LSB 0.53 mV; 125 C: span 16.2 and 16.2 mV, LSB 0.514 mV
+     - ``dac_span_low`` met, ``dac_span_high`` met, ``dac_lsb`` met
+   * -
+     - ``startup``
+     - -40 C: 0.60214 V, code 31, settled 70.2 us; 27 C: 0.60292 V, code 31, settled 64.2 us; 125 C: 0.59824 V, code 31, settled 60 us
+     - ``vout`` met, ``startup_done`` met, ``startup_settle`` met
+   * - fast_low_supply
+     - ``bias``
+     - start 1.55 us, core 10.2 uA, VBE1 0.5352 V, p-source VSD 0.347 V
+     - ``bias_startup`` met
+   * -
+     - ``bias_loop``
+     - -40 C: 80.7 deg at 0.405 MHz; 27 C: 80.8 deg at 0.385 MHz; 125 C: 79.1 deg at 0.359 MHz
+     - ``bias_loop`` met
+   * -
+     - ``ve_settle``
+     - end-of-phase error ve1 0.0125 uV, ve8 0.00448 uV
      - no row
    * -
      - ``phases``
@@ -127,19 +152,19 @@ Both gaps stay in ``signoff/pending``.
      - ``dac_span_low`` met, ``dac_span_high`` met, ``dac_lsb`` met
    * -
      - ``startup``
-     - -40 C: 0.60492 V, code 31, settled 64.1 us; 27 C: 0.60724 V, code 31, settled 58.3 us; 125 C: 0.60459 V, code 31, settled 56.1 us
+     - -40 C: 0.60234 V, code 31, settled 64.1 us; 27 C: 0.60385 V, code 31, settled 60 us; 125 C: 0.60012 V, code 31, settled 56.1 us
      - ``vout`` met, ``startup_done`` met, ``startup_settle`` met
    * - slow_high_supply
      - ``bias``
-     - start 1.29 us, core 5.9 uA, VBE1 0.8295 V, p-source VSD 0.21 V
+     - start 1.13 us, core 5.9 uA, VBE1 0.8295 V, p-source VSD 0.21 V
      - ``bias_startup`` met
    * -
      - ``bias_loop``
-     - -40 C: 82.1 deg at 0.334 MHz; 27 C: 83.2 deg at 0.3 MHz; 125 C: 82.4 deg at 0.269 MHz
+     - -40 C: 81.9 deg at 0.332 MHz; 27 C: 83 deg at 0.299 MHz; 125 C: 82.2 deg at 0.267 MHz
      - ``bias_loop`` met
    * -
      - ``ve_settle``
-     - end-of-phase error ve1 0.0984 uV, ve8 0.03 uV
+     - end-of-phase error ve1 0.0968 uV, ve8 0.0305 uV
      - no row
    * -
      - ``phases``
@@ -159,9 +184,8 @@ Both gaps stay in ``signoff/pending``.
      - ``dac_span_low`` met, ``dac_span_high`` met, ``dac_lsb`` met
    * -
      - ``startup``
-     - -40 C: 0.6068 V, code 31, settled 70.1 us; 27 C: 0.6087 V, code 31, settled 64.1 us; 125 C: 0.6024 V, code 32, settled 60 us
+     - -40 C: 0.60412 V, code 31, settled 70.2 us; 27 C: 0.60527 V, code 31, settled 64.2 us; 125 C: 0.59798 V, code 32, settled 58.2 us
      - ``vout`` met, ``startup_done`` met, ``startup_settle`` met
-
 
 Harness against the whole circuit
 ---------------------------------
@@ -169,7 +193,7 @@ Harness against the whole circuit
 The offset bench calibrates the whole top level from a settled supply and then
 reads the residual at held codes. To check that it finds the code the circuit
 finds, both were run at slow (ss, 1.4 V, -40 C) with mismatch off and an offset
-planted at the OTA input (``make harness``, four runs at commit 1511bf2). The
+planted at the OTA input (``make harness``, four runs at commit b21812d). The
 whole circuit ramps its supply in 10 us and calibrates with the logic
 (``startup_planted``).
 
@@ -183,11 +207,11 @@ whole circuit ramps its supply in 10 us and calibrates with the logic
    * - +10 mV
      - 49
      - 49
-     - -0.095 mV
+     - +0.238 mV
    * - -10 mV
-     - 14
-     - 14
-     - -0.026 mV
+     - 13
+     - 13
+     - +0.169 mV
 
 The two agree, so the harness needed no other load.
 
@@ -196,7 +220,7 @@ Calibration boundary
 
 ``make boundary`` holds code 49 and bisects a planted offset between 5 and
 15 mV, to find where the calibration compare flips and where the closed-loop
-residual with the half unit on crosses zero (commit d591369).
+residual with the half unit on crosses zero (commit b21812d).
 
 .. list-table::
    :header-rows: 1
@@ -209,28 +233,28 @@ residual with the half unit on crosses zero (commit d591369).
      - Of which finite gain
    * - slow
      - 49
-     - 9.8367 mV
-     - 9.8027 mV
-     - 0.034 mV
-     - 0.018 mV
+     - 9.5083 mV
+     - 9.4764 mV
+     - 0.032 mV
+     - 0.019 mV
    * - slow
      - 50, stepped at the rising edge
-     - 9.8642 mV
-     - 9.8027 mV
-     - 0.062 mV
-     - 0.018 mV
+     - 9.5309 mV
+     - 9.4764 mV
+     - 0.055 mV
+     - 0.019 mV
    * - tt
      - 49
-     - 9.7067 mV
-     - 9.6638 mV
-     - 0.043 mV
-     - 0.008 mV
+     - 9.3564 mV
+     - 9.3221 mV
+     - 0.034 mV
+     - 0.010 mV
    * - tt
      - 50, stepped at the rising edge
-     - 9.7299 mV
-     - 9.6638 mV
-     - 0.066 mV
-     - 0.008 mV
+     - 9.3741 mV
+     - 9.3221 mV
+     - 0.052 mV
+     - 0.010 mV
 
 The compare leans toward the lower code by about a tenth of an LSB, which is
 the OTA's finite gain (the compare runs at ve1, the loop at 0.6 V) plus the

@@ -346,16 +346,17 @@ Nominal trim ends in a tie
    systematic offset in the DAC would move the nominal part off the tie.
 
 Trim drift at fast hung on one decision
-   With -10 mV planted at fast, the search at -40 C kept code 12, which
+   With -10 mV planted at fast, the search at -40 C keeps code 12, which
    leaves 0.319 mV there and 0.662 mV at 125 C, where code 13 leaves
-   -0.214 and 0.116 mV. The last trial sat 0.05 mV from its threshold,
-   inside the tenth of an LSB by which the compare leans toward the lower
-   code (above), and the step grows 2.7 % from -40 to 125 C at ff, 0.34 mV
-   over the 19 codes from mid-scale. After the unit merge below the same
-   search keeps code 13 and the row reads 0.240 mV at fast (``signoff sim``
-   trim_drift at fast). Nothing in the circuit changed the decision; the
-   row still rests on a trial that close to its threshold, and a search
-   one code low at -40 C would again read about 0.66 mV hot.
+   -0.214 and 0.116 mV. The last trial sits within 0.05 mV of its
+   threshold, inside the tenth of an LSB by which the compare leans toward
+   the lower code (above), and the step grows 2.7 % from -40 to 125 C at
+   ff, 0.34 mV over the 19 codes from mid-scale. The decision turns on the
+   solver: with the units merged (below) and the default chgtol the search
+   kept code 13 (0.240 mV), and with chgtol 1e-15 it keeps 12 again
+   (0.662 mV, ``signoff sim`` trim_drift at tt, slow and fast, commit
+   b21812d). The row stays open; a half unit a little over half an LSB
+   would centre the lean, and was not tried.
 
 CI over 30 minutes and 200 core-minutes
    The clean-clone run took 34 min 23 s on 8 cores and 248 core-minutes.

@@ -80,54 +80,52 @@ the `model` bench, and the 90 calibrations of the `offset` and `trim_drift` benc
 `make psr` holds the trim code at 31 at the typical corner (tt, 1.8 V, 27 C), lets the output settle
 on a quiet supply, then adds a 20 mV (amplitude) sine to vdd and reads vref over whole beat periods
 of the ripple against the nearest clock harmonic. The clock comes from a quiet source. The record
-below was made at commit 8400c04, with C2 at 230 units and a quiet level of 0.60807 V. C2 has 227
-units since, which lowers the quiet level by about 3.3 mV; the deviations were not run again.
+below was made at commit b21812d; the quiet level is 0.60475 V with 0.51 mV peak to peak of clock
+ripple.
 
 | Ripple (kHz) | Largest deviation (mV) | Peak to peak (mV) | Mean shift (mV) | vref low (V) | vref high (V) | Inside 0.591 to 0.609 V |
 |---|---|---|---|---|---|---|
-| 1 | 0.75 | 1.26 | -0.05 | 0.60732 | 0.60857 | yes |
-| 10 | 1.17 | 2.17 | -0.05 | 0.60707 | 0.60924 | no |
-| 100 | 0.89 | 1.57 | -0.04 | 0.60725 | 0.60896 | yes |
-| 200 | 0.95 | 1.41 | -0.03 | 0.60712 | 0.60886 | yes |
-| 490 | 5.43 | 10.79 | -0.06 | 0.60269 | 0.61350 | no |
-| 500 | 2.09 | 0.54 | -1.94 | 0.60598 | 0.60839 | yes |
-| 510 | 5.42 | 10.70 | -0.05 | 0.60276 | 0.61350 | no |
-| 990 | 1.82 | 3.58 | -0.06 | 0.60631 | 0.60989 | no |
-| 1000 | 0.98 | 0.75 | +0.26 | 0.60796 | 0.60906 | no |
-| 1010 | 1.50 | 2.86 | -0.06 | 0.60669 | 0.60957 | no |
-| 2000 | 0.63 | 0.57 | -0.24 | 0.60772 | 0.60871 | yes |
+| 1 | 0.68 | 1.16 | -0.08 | 0.60407 | 0.60523 | yes |
+| 10 | 1.15 | 2.16 | -0.07 | 0.60374 | 0.60590 | yes |
+| 100 | 0.85 | 1.58 | -0.06 | 0.60392 | 0.60560 | yes |
+| 200 | 0.95 | 1.43 | -0.06 | 0.60380 | 0.60551 | yes |
+| 490 | 5.34 | 10.64 | -0.09 | 0.59941 | 0.61008 | no |
+| 500 | 2.13 | 0.55 | -1.97 | 0.60262 | 0.60507 | yes |
+| 510 | 5.31 | 10.54 | -0.09 | 0.59950 | 0.61006 | no |
+| 990 | 1.77 | 3.51 | -0.08 | 0.60301 | 0.60652 | yes |
+| 1000 | 0.96 | 0.73 | +0.24 | 0.60464 | 0.60571 | yes |
+| 1010 | 1.46 | 2.80 | -0.08 | 0.60337 | 0.60621 | yes |
+| 2000 | 0.62 | 0.57 | -0.28 | 0.60436 | 0.60537 | yes |
 
 Near 1 MHz and above the ripple used to reach the summing node through the OTA input pair's wells
-(16.6 mV peak to peak at 990 kHz); the wells are now filtered, and the misses at 10 kHz and near
-1 MHz above come from the quiet level, which sat 0.9 mV under the window's top. Ripple within about
-10 kHz of the clock frequency moves vref by 5.4 mV and is open: the bias follower passes only part
-of the ripple to pbias, and the two pnp branches are read half a clock period apart, so the current
-ripple reaches dVBE (design notes, "Ripple near 500 kHz still reaches dVBE").
+(16.6 mV peak to peak at 990 kHz); the wells are now filtered. Ripple within about 10 kHz of the
+clock frequency moves vref by 5.3 mV and takes it above the window: the bias follower passes only
+part of the ripple to pbias, and the two pnp branches are read half a clock period apart, so the
+current ripple reaches dVBE (design notes, "Ripple near 500 kHz still reaches dVBE"). Three fixes
+were tried, and the case stays open in `signoff/pending`.
 
 ## Whole-circuit mismatch
 
 `make mismatch` calibrates and settles five fixed-seed mismatch samples (seed 1) of the whole
 circuit at the slow corner (ss, 1.4 V, -40 C) and compares each with the behavioural model given
 that sample's VBE1, dVBE and summing-node residual, each read as a shift from the same reads
-without mismatch. The record below was made at commit e8b6157, on the cells before the OTA
-current, the top-plate dummy, the DAC reference and C2 changed, with the trapezoidal rule at
-trtol 7 in the start-up deck. It was not run again on the present cells. Without mismatch the same
-run gave code 31 and 0.601979 V.
+without mismatch. The record below was made at commit b21812d. Without mismatch the same run gave
+code 31 and 0.60279 V, with the model 0.16 mV below.
 
 | Sample | Code | vout (V) | VBE1 (V) | dVBE (mV) | Residual (mV) | Model (V) | Model error (mV) | Inside 0.591 to 0.609 V |
 |---|---|---|---|---|---|---|---|---|
-| 10001 | 30 | 0.602077 | 0.831983 | 42.317 | 0.163 | 0.602936 | +0.86 | yes |
-| 10002 | 31 | 0.600830 | 0.830965 | 42.161 | 0.114 | 0.601403 | +0.57 | yes |
-| 10003 | 30 | 0.603923 | 0.830022 | 42.504 | 0.507 | 0.604980 | +1.06 | yes |
-| 10004 | 29 | 0.609753 | 0.830902 | 42.470 | 1.305 | 0.610189 | +0.44 | no |
-| 10005 | 31 | 0.599871 | 0.829588 | 42.094 | 0.087 | 0.600250 | +0.38 | yes |
+| 10001 | 31 | 0.603525 | 0.832201 | 42.412 | 0.026 | 0.603598 | +0.07 | yes |
+| 10002 | 30 | 0.602816 | 0.830881 | 42.643 | -0.165 | 0.602856 | +0.04 | yes |
+| 10003 | 29 | 0.600071 | 0.829871 | 42.198 | -0.212 | 0.600013 | -0.06 | yes |
+| 10004 | 35 | 0.604484 | 0.831124 | 42.326 | 0.321 | 0.604484 | +0.00 | yes |
+| 10005 | 32 | 0.602323 | 0.829683 | 42.234 | 0.125 | 0.602148 | -0.18 | yes |
 
-The model follows every sample within 1.06 mV. Sample 10004 is outside the 1.5 % window by
-0.75 mV: its calibration stopped two codes low and left 1.3 mV on the summing node. That run's
-start-up deck used the integration settings under which a decided comparator could flip (design
-notes, "Decided comparator flipped in the calibrating benches"), which may explain the two codes;
-the 20 offset samples at each corner of the sign-off run, on the present benches, leave at most
-0.328 mV.
+Every sample is inside the window and the model follows each within 0.18 mV. The first run of
+this record on the present OTA (commit da27460) put two samples far outside, at 0.5464 and
+0.6580 V: in one the bias core was still starting when the search began, and in the other a
+decided comparator flipped in one solver step. Both are mended (design notes, "Start-up with
+mismatch at ss, -40 C" and "Decided comparator flipped in the calibrating benches"); the samples
+above draw anew, since the bias cell gained devices.
 
 ## Running it
 
