@@ -21,7 +21,7 @@ come from outside.
 ## Results
 
 The table is `spec/table.md` of the whole sign-off run made with `.ci/run` on a clean clone of
-commit 87be45b on 2026-12-25 (`signoff run signoff/navrix.toml`). Every figure comes from the
+commit fdc0a7e on 2026-12-25 (`signoff run signoff/navrix.toml`). Every figure comes from the
 schematic: no block is drawn yet, so no row is held to an extracted netlist. The model rows come
 from the behavioural model, fitted at each corner from block simulations of the same run. The
 corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.4 V, -40 C, res and cap high) and fast (ff, 1.98 V,
@@ -30,50 +30,49 @@ in all. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output after calibration, whole circuit, typical corner alone | at least 0.591, at most 0.609 | 0.60459 | V | tt | 0.60459 | 0.60459 | met on the schematic |
-| output within 1.5% of 0.600 V after calibration, whole circuit, every corner and temperature | at least 0.591, at most 0.609 | 0.60476 | V | slow temp=27 | 0.59719 | 0.60476 | met on the schematic |
-| done raised, from the end of a 10 us supply ramp | at most 100 | 38.006 | us | slow | 38.005 | 38.006 | met on the schematic |
-| output within 1% of its final value, from the end of a 10 us supply ramp | at most 100 | 70.209 | us | slow | 56.027 | 70.209 | met on the schematic |
-| self-biased current reference within 5% of its final current, worse of a 10 us and a 1 ms supply ramp | at most 20 | 2.11 | us | slow | 0.53 | 2.11 | met on the schematic |
-| magnitude of the OTA input offset left after calibration | at most 0.6 | 0.328 | mV | slow sample 8 | 0.00736 | 0.328 | met on the schematic |
-| box method, -40 to 125 C | at most 60 | 37.868 | ppm/C | tt | 37.868 | 37.868 | met on the schematic |
-| box method, -40 to 125 C | at most 30 | 37.868 | ppm/C | tt | 37.868 | 37.868 | missed on the schematic (stretch) |
-| output change from a 1.4 V to a 1.98 V supply | at most 2 | 1.2031 | mV | slow | 0.3141 | 1.2031 | met on the schematic |
-| mean supply current after calibration, clock running | at most 40 | 29.151 | uA | tt | 29.151 | 29.151 | met on the schematic |
+| output after calibration, whole circuit, typical corner alone | at least 0.591, at most 0.609 | 0.60452 | V | tt | 0.60452 | 0.60452 | met on the schematic |
+| output within 1.5% of 0.600 V after calibration, whole circuit, every corner and temperature | at least 0.591, at most 0.609 | 0.60472 | V | slow temp=27 | 0.59712 | 0.60472 | met on the schematic |
+| done raised, from the end of a 10 us supply ramp | at most 100 | 38.005 | us | slow | 38.005 | 38.005 | met on the schematic |
+| output within 1% of its final value, from the end of a 10 us supply ramp | at most 100 | 70.216 | us | slow | 56.025 | 70.216 | met on the schematic |
+| self-biased current reference within 5% of its final current, worse of a 10 us and a 1 ms supply ramp | at most 20 | 3.73 | us | slow | 0.51 | 3.73 | met on the schematic |
+| magnitude of the OTA input offset left after calibration | at most 0.6 | 0.33735 | mV | fast sample 5 | 0.00179 | 0.33735 | met on the schematic |
+| box method, -40 to 125 C | at most 60 | 39.072 | ppm/C | tt | 39.072 | 39.072 | met on the schematic |
+| box method, -40 to 125 C | at most 30 | 39.072 | ppm/C | tt | 39.072 | 39.072 | missed on the schematic (stretch) |
+| output change from a 1.4 V to a 1.98 V supply | at most 2 | 1.163 | mV | slow | 0.2649 | 1.163 | met on the schematic |
+| mean supply current after calibration, clock running | at most 40 | 30.192 | uA | tt | 30.192 | 30.192 | met on the schematic |
 | OTA loop phase margin, worse of the hold and transfer phases, with the output load | at least 45 | 81.158 | deg | tt | 81.158 | 101.58 | met on the schematic |
-| largest model-to-transistor output difference at -40, 27 and 125 C | at most 2 | 0.5472 | mV | slow | 0.1909 | 0.5472 | met on the schematic |
+| largest model-to-transistor output difference at -40, 27 and 125 C | at most 2 | 0.4723 | mV | slow | 0.2526 | 0.4723 | met on the schematic |
 | share of 2000 model mismatch samples within 2% of 0.600 V at 1.4 V, -40 C | at least 99 | 100 | % | slow | 100 | 100 | met on the schematic |
-| integrated kT/C output noise, an estimate from .noise | at most 50 | 381.34 | uVrms | tt | 381.34 | 381.34 | missed on the schematic (stretch) |
+| integrated kT/C output noise, an estimate from .noise | at most 50 | 381.19 | uVrms | tt | 381.19 | 381.19 | missed on the schematic (stretch) |
 | self-checking bench around the calibration logic and its model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 19.988 | ns | tt | 19.988 | 19.988 | met |
 | worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1711 | ns | tt | 0.1711 | 0.1711 | met |
 | detailed-route DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| bias follower loop phase margin, pnp core and OTA on the bias lines | at least 45 | 80.045 | deg | fast temp=125 | 80.045 | 82.2 | met on the schematic |
+| bias follower loop phase margin, pnp core and OTA on the bias lines | at least 45 | 79.865 | deg | fast temp=125 | 79.865 | 81.996 | met on the schematic |
 | wrong decisions with one input 30 mV from either rail and the other at ve1, read through the evaluate phase | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
 | trim reach below mid-scale, input-referred, at code 0 | at least 16, at most 19 | 16.744 | mV | fast temp=-40 | 16.744 | 17.855 | met on the schematic |
 | trim reach above mid-scale, input-referred, at code 63 | at least 16, at most 19 | 16.712 | mV | fast temp=-40 | 16.712 | 17.826 | met on the schematic |
 | trim step, input-referred | at least 0.51, at most 0.6 | 0.53104 | mV | fast temp=-40 | 0.53104 | 0.56636 | met on the schematic |
-| residual OTA input offset with a planted input offset of +-10 mV and +-0.1 mV | at most 0.6 | 0.23839 | mV | slow planted=10 | 0.02896 | 0.23839 | met on the schematic |
+| residual OTA input offset with a planted input offset of +-10 mV and +-0.1 mV | at most 0.6 | 0.23839 | mV | slow planted=10 | 0.02873 | 0.23839 | met on the schematic |
 | sat raised for a planted input offset of +-25 mV, beyond the trim span | at least 1 | 1 |  | tt planted=25 | 1 | 1 | met on the schematic |
-| residual OTA input offset at 125 C with the code found at -40 C, and the reverse, planted offsets of +-10 mV | at most 0.6 | 0.66233 | mV | fast planted=-10 tcal=-40 | 0.01044 | 0.66233 | missed on the schematic |
+| residual OTA input offset at 125 C with the code found at -40 C, and the reverse, planted offsets of +-10 mV | at most 0.6 | 0.66206 | mV | fast planted=-10 tcal=-40 | 0.01058 | 0.66206 | missed on the schematic |
 
-That run ended SIGNOFF FAIL on one row, `trim_drift` (0.662 mV at fast with -10 mV planted, the
-code found at -40 C read at 125 C), and the three planted faults were caught. With the row in
-`signoff/pending`, a second `.ci/run` on a clean clone of commit aa4e189 gave the same table and
-ended SIGNOFF OPEN.
+The run ended SIGNOFF OPEN, exit 0: the one row missed, `trim_drift` (0.662 mV at fast with
+-10 mV planted, the code found at -40 C read at 125 C), is in `signoff/pending` after three
+attempts, and the three planted faults were caught.
 
 ### CI time
 
-The first run above took 34 min 23 s on 8 cores (the spec check 30.2 min, the faults 4.1 min)
-and 248 core-minutes of CPU (14737 s user and 153 s system, from `time`), against the 30 minutes
-and 200 core-minutes that CI must stay under. The second took 35 min 24 s and 247 core-minutes,
-with record runs at the lowest priority beside it. Both are missed and listed in `signoff/pending`. Every
-bench that calibrates with the logic now runs Gear integration with trtol 3 and steps of at most
-10 ns, which its decisions need (design notes, "Decided comparator flipped in the calibrating
-benches"). The largest shares are the twelve whole-circuit start-ups of the `startup` bench (the
-rows without temperatures run the corner's own temperature a second time), the nine more inside
-the `model` bench, and the 90 calibrations of the `offset` and `trim_drift` benches.
+That run took 15 min 28 s on 8 cores (the spec check 13.2 min, the faults 2.2 min) and
+110 core-minutes of CPU (6478 s user and 115 s system, from `time`), against the 30 minutes and
+200 core-minutes that CI must stay under. The run before the change below took 34 min 23 s and
+248 core-minutes. Most of a whole-circuit transient went into loading devices, and most devices
+were repeated units, so units in parallel are now one kit instance with `mult` and `m`, which
+made a start-up about 2.5 times cheaper; the calibrating benches then took chgtol 1e-15, at about
+1.6 times the CPU, so that a decided comparator keeps its state (design notes, "CI over 30
+minutes and 200 core-minutes" and "Decided comparator flipped in the calibrating benches"). No
+row, corner, temperature or sample was dropped.
 
 ## Supply ripple
 
