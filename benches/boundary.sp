@@ -52,7 +52,7 @@ cwve8 ve8 0 30f
 cwvref vref 0 20f
 cload vref 0 5p
 
-* planted offset and read servo, as in offset.sp
+* planted offset and read servo, as in offset_top.inc
 * The read holds vout at the target, 0.6 V as in closed loop, or ve1 as in the compare.
 vplanted plant 0 0
 vtarget target 0 0.6

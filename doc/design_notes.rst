@@ -302,6 +302,20 @@ Decided comparator flipped in the calibrating benches
    now set chgtol 1e-15, at about 1.6 times the CPU (a start-up at slow,
    74 to 118 s).
 
+Offset runs that hung
+   In a clean-clone run two of the 78 offset runs (fast, samples 5 and 10)
+   stopped after 15 s of CPU and were ended at the bench's 15-minute
+   limit; the same samples had finished in the run before. A debugger on
+   the live process showed every thread waiting on a lock, the main one in
+   the co-simulation's setup: after the transient with the logic, each
+   operating-point read set up ngspice's d_cosim again and started another
+   Icarus thread, and one of those setups deadlocked with the threads left
+   from the earlier ones. The reads now run in a second process
+   (``benches/offset_read.sp``) with the same header, netlist and devices
+   and no logic. Its mismatch draw is the calibration's: the 20 tt samples
+   and the planted cases read the same to the last printed digit as the
+   single-process run, and fast samples 5 and 10 finish.
+
 Offset bench wait
    The offset bench starts with the supply settled, so the logic's 12-cycle
    wait for the bias start-up has nothing to wait for. The bench gives the

@@ -1,9 +1,10 @@
 """Calibration runs with the logic, and the reads that follow with the code held.
 
-The offset and trim-drift reads are operating points in the calibration's own ngspice
-process, so they see its mismatch draw. The temperature sweep needs transients with the code
-held, and ngspice cannot load the logic's co-simulation twice in one process, so it reruns
-the circuit in a second process with the code in sources where the register would be.
+ngspice cannot run the logic's co-simulation twice in one process, so every read with the code
+held runs in a second process with the calibration's header and devices. The offset and
+trim-drift reads are operating points there, and see the calibration's mismatch draw. The
+temperature sweep reruns the circuit in transients with the code in sources where the register
+would be.
 """
 
 import math
@@ -70,6 +71,8 @@ def deck(bench, header, netlist, params=None):
     lines = Path(bench).read_text().split("\n")
     body = "\n".join(lines[1:])
     body = body.replace(".include ../cells/navrix.sp", f".include {ROOT / 'cells' / 'navrix.sp'}")
+    # a part shared between benches, included by its name beside the bench
+    body = re.sub(r"(?m)^\.include (\w+\.inc)\s*$", lambda match: f".include {Path(bench).parent / match[1]}", body)
     body = re.sub(r'sim_args=\["\$ROOT/build/logic/navrix_cal.vvp"\]', 'sim_args=["./navrix_cal.vvp"]', body)
     if "$ROOT" in body:
         raise SimulationError(f"{bench} names $ROOT where this runner does not place a file")
@@ -143,12 +146,19 @@ def nearest_code(code, found):
 
 
 def calibrate(environment, temp, params):
-    """The offset deck at one temperature, with the planted offset of the run."""
+    """The offset decks at one temperature, with the planted offset of the run.
+
+    offset.sp calibrates with the logic; offset_read.sp then reads the code found in a
+    process of its own, with the same header and so the same mismatch draw."""
     folder, header, netlist = environment["SIGNOFF_DIR"], environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
     params = {"planted": float(environment.get("SIGNOFF_PLANTED", 0))} | params
-    found = run(deck(BENCHES / "offset.sp", header_at(header, temp, folder), netlist, params), folder, "calibrate")
+    at_temp = header_at(header, temp, folder)
+    found = run(deck(BENCHES / "offset.sp", at_temp, netlist, {"planted": params["planted"]}), folder, "calibrate")
     code = need(found, "code")
     code_bits(code)
+    reads = run(deck(BENCHES / "offset_read.sp", at_temp, netlist, params | {"code": int(code)}), folder, "read")
+    found = found | {name: value for name, value in reads.items() if name != "cpu_s"}
+    found["cpu_s"] = found.get("cpu_s", 0.0) + reads.get("cpu_s", 0.0)
     print(f"done_us = {need(found, 'done_us'):.4f}")
     print(f"code = {int(code)}")
     print(f"code_nearest = {nearest_code(int(code), found)}")

@@ -88,13 +88,29 @@ def test_read_servo_error_fails():
         held_code.figures("code = 49\nError: the read servo lost the output at code 49 (vout 0.93 V)\n")
 
 
-def test_offset_deck_prints_what_the_runner_reads():
-    text = (held_code.BENCHES / "offset.sp").read_text()
+def test_offset_decks_print_what_the_runner_reads():
+    calibration = (held_code.BENCHES / "offset.sp").read_text()
     for name in ("done_us", "code", "sat"):
-        assert f'echo "{name} = ' in text
+        assert f'echo "{name} = ' in calibration
+    reads = (held_code.BENCHES / "offset_read.sp").read_text()
     for name in ("residual_signed_mv", "raw_mv", "residual_below_mv", "residual_above_mv",
                  "residual_check_signed_mv"):
-        assert name in text
+        assert name in reads
+
+
+def test_offset_reads_run_without_the_logic():
+    """A second co-simulation setup in one process can hang, so the reads hold no XSPICE device."""
+    reads = (held_code.BENCHES / "offset_read.sp").read_text()
+    netlist = reads.split(".control")[0] + (held_code.BENCHES / "offset_top.inc").read_text()
+    elements = [line.split()[0] for line in netlist.split("\n") if line.strip() and not line.startswith("*")]
+    assert elements and not any(word.lower().startswith("a") for word in elements)
+    assert not any("d_cosim" in line for line in netlist.split("\n") if not line.startswith("*"))
+    assert "\ntran " not in reads
+
+
+def test_shared_include_is_made_absolute(tmp_path):
+    text = held_code.deck(held_code.BENCHES / "offset_read.sp", tmp_path / "h.spice", tmp_path / "n.spice")
+    assert f".include {held_code.BENCHES / 'offset_top.inc'}" in text
 
 
 def fake_environment(tmp_path, **extra):
@@ -119,8 +135,9 @@ def test_offset_prints_magnitude_and_raw(tmp_path, monkeypatch, capsys):
     assert printed["residual_mv"] == pytest.approx(0.09492)
     assert printed["residual_signed_mv"] == pytest.approx(-0.09492)
     assert printed["raw_mv"] == pytest.approx(9.67637)
-    assert len(decks) == 1
-    assert ".param planted=10.0" in decks[0]
+    assert len(decks) == 2
+    assert all(".param planted=10.0" in text for text in decks)
+    assert ".param code=49" in decks[1]
     assert ".temp -40" in (tmp_path / "header_-40.spice").read_text()
 
 
@@ -152,7 +169,7 @@ def test_trim_drift_reads_the_other_end(tmp_path, monkeypatch, capsys):
     printed = held_code.figures(capsys.readouterr().out)
     assert printed["residual_check_mv"] == pytest.approx(0.035)
     assert printed["residual_cal_mv"] == pytest.approx(0.095)
-    assert ".param check=1" in decks[0] and ".param tcheck=-40" in decks[0]
+    assert ".param check=1" in decks[1] and ".param tcheck=-40" in decks[1]
     assert ".temp 125" in (tmp_path / "header_125.spice").read_text()
 
 

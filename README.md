@@ -62,6 +62,12 @@ The run ended SIGNOFF OPEN, exit 0: the one row missed, `trim_drift` (0.662 mV a
 -10 mV planted, the code found at -40 C read at 125 C), is in `signoff/pending` after three
 attempts, and the three planted faults were caught.
 
+A second clean-clone run, of the next commit, ended on a time-out in two offset runs: the
+operating-point reads after the calibration had set up the logic's co-simulation again, and one
+such setup hung (design notes, "Offset runs that hung"). The reads now run in a process of their
+own with the same mismatch draw; at tt and fast every sample and planted case reads as in the
+table's run (`signoff sim signoff/navrix.toml offset --corner tt` and `--corner fast`).
+
 ### CI time
 
 That run took 15 min 28 s on 8 cores (the spec check 13.2 min, the faults 2.2 min) and
@@ -174,7 +180,7 @@ below:
 | `navrix/held_code.py` | calibrates with the logic, then reads the offset at held codes in the same run (offset and trim-drift benches) or reruns with the code held (temperature bench) |
 | `navrix/mismatch.py` | the whole-circuit mismatch record against the model |
 | `flow/` | OpenROAD flow configuration, constraints and script for the logic |
-| `benches/` | ngspice decks, one a bench; `records.toml` and `calibration.toml` list the records run outside CI |
+| `benches/` | ngspice decks, one a bench, and `offset_top.inc`, the part the two offset decks share; `records.toml` and `calibration.toml` list the records run outside CI |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, the list of open items, and `crossings.toml` with the crossing corners |
 | `doc/` | design review, design notes, crossing runs |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
