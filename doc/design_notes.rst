@@ -299,8 +299,8 @@ Decided comparator flipped in the calibrating benches
    hold a few fC, under ngspice's default chgtol of 10 fC, so the
    truncation test never sees them. With chgtol 1e-15 (or a 1 ns maximum
    step) the decision holds and the code is 31. The calibrating benches
-   now set chgtol 1e-15, at about 1.6 times the CPU (a start-up at slow,
-   74 to 118 s).
+   now set chgtol 1e-15, at about 1.6 times the CPU (the start-up deck
+   at slow run by hand with and without it: 74 and 118 s).
 
 Offset runs that hung
    In a clean-clone run two of the 78 offset runs (fast, samples 5 and 10)
@@ -312,9 +312,11 @@ Offset runs that hung
    Icarus thread, and one of those setups deadlocked with the threads left
    from the earlier ones. The reads now run in a second process
    (``benches/offset_read.sp``) with the same header, netlist and devices
-   and no logic. Its mismatch draw is the calibration's: the 20 tt samples
-   and the planted cases read the same to the last printed digit as the
-   single-process run, and fast samples 5 and 10 finish.
+   and no logic. Its mismatch draw is the calibration's: the offset bench
+   at tt and fast, 20 samples and six planted cases at each, printed the
+   same code, nearest code, sat, residual and raw offset to the last digit
+   in all 52 runs as the single-process bench of commit 44379fd, and fast
+   samples 5 and 10 finish.
 
 Offset bench wait
    The offset bench starts with the supply settled, so the logic's 12-cycle
@@ -383,7 +385,9 @@ CI over 30 minutes and 200 core-minutes
    by 1/sqrt(N), the spread of the N units' sum. 100 copies of a 16-unit
    DAC group at ss, 1.4 V, -40 C gave 0.75 % sigma in current as one
    instance and 0.69 % as 16 instances, equal within the sampling error.
-   The top level fell to 377 instances and a start-up at slow from 200 to
-   81 s of CPU, with vout 0.60283 V where it read 0.60285 V. Tried and
-   dropped: device bypass (144 s, vout 1.9 mV off) and a maximum step of
-   20 or 40 ns (8 and 12 % faster).
+   The top level fell to 377 instances and the start-up deck at slow, run
+   by hand with ngspice beside the unmerged one, from 200 to 81 s of CPU.
+   ``signoff sim`` startup at slow then read vout 0.60283 V where it read
+   0.60285 V. Tried and dropped, in the same hand runs: device bypass
+   (144 s, vout 1.9 mV off) and a maximum step of 20 or 40 ns (8 and 12 %
+   faster).

@@ -23,7 +23,7 @@ LOGIC = ROOT / "build" / "logic" / "navrix_cal.vvp"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # echo lines end at the number; meas lines go on with their window (from= ... to= ...)
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s+\S+=.*)?\s*$")
-FAILED = re.compile(r"(?i)^\s*(?:error\b|.*\bfailed!?\s*$|.*fatal error)")
+FAILED = re.compile(r"(?i)^\s*(?:error\b|.*\bfailed!?\s*$|.*fatal error|.*simulation\(s\) aborted)")
 
 
 class SimulationError(RuntimeError):

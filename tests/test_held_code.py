@@ -83,6 +83,11 @@ def test_nearest_code_at_the_ends():
     assert held_code.nearest_code(63, found) == 62
 
 
+def test_aborted_analysis_fails():
+    with pytest.raises(held_code.SimulationError):
+        held_code.figures("code = 49\nop simulation(s) aborted\nresidual_signed_mv = 0.1\n")
+
+
 def test_read_servo_error_fails():
     with pytest.raises(held_code.SimulationError, match="servo"):
         held_code.figures("code = 49\nError: the read servo lost the output at code 49 (vout 0.93 V)\n")

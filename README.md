@@ -65,8 +65,11 @@ attempts, and the three planted faults were caught.
 A second clean-clone run, of the next commit, ended on a time-out in two offset runs: the
 operating-point reads after the calibration had set up the logic's co-simulation again, and one
 such setup hung (design notes, "Offset runs that hung"). The reads now run in a process of their
-own with the same mismatch draw; at tt and fast every sample and planted case reads as in the
-table's run (`signoff sim signoff/navrix.toml offset --corner tt` and `--corner fast`).
+own with the same mismatch draw: at tt and fast all 52 runs (20 samples and six planted cases a
+corner) print the same code and offsets as the single-process bench of commit 44379fd
+(`signoff sim signoff/navrix.toml offset --corner tt,fast` on both commits). A third clean-clone
+run, of commit 18689bf, ended SIGNOFF OPEN with the table above, in 15 min 04 s and
+108 core-minutes.
 
 ### CI time
 
