@@ -37,6 +37,9 @@ RATIO_SIGMA = 0.001
 # neither shows in operating points.
 TIE = 0.1
 
+# cells that can hold C1, C2 and C3: the schematic's estimate and the extracted array
+CAPS_CELLS = ("sc_array_caps", "sc_array")
+
 INJECTION_CYCLES = 8
 CLOCK_PERIOD = 2e-6
 CLOCK_START = 1e-6
@@ -357,7 +360,22 @@ def number(text):
     return int(value) if value.is_integer() else value
 
 
-def fit(setup):
+def read_plates(netlist, cell):
+    """C1, C2 and C3 from one cell of the netlist: sc_array_caps in the schematic, sc_array once the array is extracted."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise model.ModelError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+    held = [name for name in CAPS_CELLS if re.search(rf"(?im)^\.subckt\s+{name}(\s|$)", text)]
+    if cell not in held:
+        others = [name for name in held if name != cell]
+        hint = (f"it has {others[0]}, so run with --caps-cell {others[0]}" if others
+                else f"it has neither {' nor '.join(CAPS_CELLS)}")
+        raise model.ModelError(f"the netlist has no subcircuit {cell} to read C1, C2 and C3 from; {hint}")
+    return model.read_ratios(text, cell=cell)
+
+
+def fit(setup, ratios):
     """Block runs and the fit at the setup's corner. Returns the model, the trim search at each temperature and the spread."""
     paths = [setup.deck(f"core_{temp}", core_deck_body(), temp) for temp in TEMPS]
     paths.append(setup.deck("mismatch", mismatch_deck_body(MISMATCH_COPIES), YIELD_TEMP,
@@ -365,7 +383,6 @@ def fit(setup):
     logs = setup.run_all(paths, minutes=10)
     cores = {temp: read_core(log, f"core_{temp}") for temp, log in zip(TEMPS, logs)}
 
-    ratios = model.read_ratios(setup.netlist.read_text())
     vbe1 = model.VbeCurve.fit(TEMPS, [cores[temp].ve1 for temp in TEMPS])
     delta_vbe = model.DeltaVbeCurve.fit(TEMPS, [cores[temp].ve1 - cores[temp].ve8 for temp in TEMPS])
     fitted = model.Model(ratios, vbe1, delta_vbe, injection_c=0.0)
@@ -393,6 +410,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=1, help="simulations at once")
     parser.add_argument("--skip-circuit", action="store_true", help="fit and yield only, no whole-circuit runs")
+    parser.add_argument("--caps-cell", default="sc_array_caps", choices=CAPS_CELLS,
+                        help="cell whose ts to b1, b2 and b3 capacitors are C1, C2 and C3")
     args = parser.parse_args(argv)
 
     try:
@@ -400,6 +419,12 @@ def main(argv=None):
                       folder=Path(os.environ["SIGNOFF_DIR"]), temp=number(os.environ["SIGNOFF_TEMP"]), jobs=args.jobs)
     except KeyError as missing:
         sys.exit(f"model bench: {missing} is not set; run it from signoff or set the SIGNOFF_ variables")
+
+    # The ratios are read before any run, so that a netlist without them fails in seconds.
+    try:
+        ratios = read_plates(setup.netlist, args.caps_cell)
+    except model.ModelError as error:
+        sys.exit(f"model bench: {error}")
 
     # The whole-circuit start-ups do not depend on the fit, so they run beside it.
     circuits = None
@@ -409,7 +434,7 @@ def main(argv=None):
         pending = [circuits.submit(setup.run, path, 25) for path in paths]
 
     try:
-        fitted, cores, spread = fit(setup)
+        fitted, cores, spread = fit(setup, ratios)
         r = fitted.ratios
         print(f"c1_c3 = {r.c1_c3:.6f}")
         print(f"c2_c3 = {r.c2_c3:.6f}")

@@ -196,3 +196,48 @@ def test_header_edits():
     assert ".temp -40\n" in changed and ".param MC_MM_SWITCH=1" in changed and ".option seed=77" in changed
     with pytest.raises(model_bench.SimulationError, match="temp"):
         model_bench.with_temperature("* no models\n", 27)
+
+
+# the cell that holds the plates
+
+def test_plates_from_the_schematic_estimate():
+    ratios = model_bench.read_plates(CASES / "model_caps.sp", "sc_array_caps")
+    assert ratios.c2_c3 == pytest.approx(230 / 49, rel=1e-9)
+
+
+def test_plates_from_the_extracted_array():
+    ratios = model_bench.read_plates(CASES / "ratios_sc_array.sp", "sc_array")
+    assert ratios.c1 == pytest.approx(530.64e-15, rel=1e-9)
+    assert ratios.c2_c3 == pytest.approx(227 / 49 * 0.998, rel=1e-9)
+
+
+def test_extracted_netlist_read_for_the_estimate_names_the_option():
+    with pytest.raises(model.ModelError, match="no subcircuit sc_array_caps .* run with --caps-cell sc_array$"):
+        model_bench.read_plates(CASES / "ratios_sc_array.sp", "sc_array_caps")
+
+
+@pytest.mark.parametrize("cell", model_bench.CAPS_CELLS)
+def test_netlist_with_neither_cell_fails(tmp_path, cell):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sc_array_unit ts b1\nc1 ts b1 22f\n.ends\n")
+    with pytest.raises(model.ModelError, match=f"no subcircuit {cell} .* neither sc_array_caps nor sc_array"):
+        model_bench.read_plates(netlist, cell)
+
+
+def test_schematic_switches_have_no_plates():
+    with pytest.raises(model.ModelError, match="no capacitor C1 between ts and b1 in sc_array"):
+        model_bench.read_plates(Path(__file__).parents[1] / "cells" / "sc_array.sp", "sc_array")
+
+
+def test_bench_stops_before_any_run(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota vdd vss\n.ends\n")
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    for name, value in {"HEADER": tmp_path / "header.spice", "NETLIST": netlist, "DIR": tmp_path, "TEMP": "27"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    with pytest.raises(SystemExit, match="neither sc_array_caps nor sc_array"):
+        model_bench.main(["--caps-cell", "sc_array"])
+    assert not list(tmp_path.glob("*.sp"))
+    with pytest.raises(SystemExit, match="cannot read the netlist"):
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+        model_bench.main([])
