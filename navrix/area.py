@@ -122,7 +122,7 @@ def mim_column(total_ff, mim):
 
 
 # Magic: the array's box, and the generator's MIM
-# Magic reads the GDS as well, because the MIM generator needs it anyway and the python3 that runs a bench may lack KLayout.
+# Magic reads the GDS too, since the generator needs it anyway and a bench's python3 may lack KLayout.
 
 def magic_script(gds, column, folder):
     return f"""crashbackups stop
@@ -169,9 +169,12 @@ def run_magic(script, folder, minutes=10):
     text = done.stdout + done.stderr
     (folder / "area.log").write_text(text)
     # A damaged GDS is only reported, and Magic goes on with what it read.
-    failed = re.search(r"(?m)^Error.*$", text) or re.search(r"(?m)^area_failed: (.*)$", text)
+    damaged = re.search(r"(?m)^Error.*$", text)
+    if damaged:
+        raise AreaError(f"Magic: {damaged[0]}; see {folder / 'area.log'}")
+    failed = re.search(r"(?m)^area_failed: (.*)$", text)
     if failed:
-        raise AreaError(f"Magic: {failed[failed.lastindex or 0]}; see {folder / 'area.log'}")
+        raise AreaError(f"Magic: {failed[1]}; see {folder / 'area.log'}")
     if done.returncode or not re.search(r"(?m)^area_finished$", text):
         raise AreaError(f"Magic stopped early (exit code {done.returncode}); see {folder / 'area.log'}")
     return text
@@ -224,8 +227,9 @@ def compare(total_ff, gds, folder, mim=None):
     mim = mim or read_mim()
     column = mim_column(total_ff, mim)
     folder.mkdir(parents=True, exist_ok=True)
-    text = run_magic(magic_script(gds.resolve(), column, folder.resolve()), folder)
     netlist = folder / f"{MIM_CELL}.spice"
+    netlist.unlink(missing_ok=True)
+    text = run_magic(magic_script(gds.resolve(), column, folder.resolve()), folder)
     try:
         sizes, nets = drawn_mims(netlist.read_text())
     except OSError:
