@@ -48,7 +48,8 @@ def main(argv=None):
         sys.exit(f"ratios: {error}")
     for name, value in figures(ratios).items():
         places = 4 if name.endswith(("_ff", "_pct")) else 6
-        print(f"{name} = {value:.{places}f}")
+        # adding 0.0 turns a rounded -0 into 0
+        print(f"{name} = {round(value, places) + 0.0:.{places}f}")
 
 
 if __name__ == "__main__":
