@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from navrix import model
+from navrix.ratios import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -362,10 +363,7 @@ def number(text):
 
 def read_plates(netlist, cell):
     """C1, C2 and C3 from one cell of the netlist: sc_array_caps in the schematic, sc_array once the array is extracted."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise model.ModelError(f"cannot read the netlist {netlist}: {error.strerror}") from None
+    text = read_netlist(netlist)
     held = [name for name in CAPS_CELLS if re.search(rf"(?im)^\.subckt\s+{name}(\s|$)", text)]
     if cell not in held:
         others = [name for name in held if name != cell]
