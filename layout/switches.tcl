@@ -74,8 +74,10 @@ proc draw_switches {} {
         xshp  pfet_01v8_lvt  2 0.35  vref shb vout vdd
     }
     set plates {b2 ts b1 b3}
-    set buses {vss vdd ve1 ve8 vout x inm vref p1 p1b p2 p2b p1e p1eb p2e p2eb
-               sh shb cal calb preset presetb}
+    # Quiet nets sit at the bottom, each between two static ones, and the phases
+    # nearest the devices, so that their drops run short beside the analog drops.
+    set buses {vss x vdd inm ve1 vout ve8 vref cal calb p1 p1b p2 p2b p1e p1eb
+               p2e p2eb sh shb preset presetb}
 
     # floorplan, um
     set bus_pitch 0.8
@@ -124,7 +126,7 @@ proc draw_switches {} {
         # drop columns: drain jog, body, gate, source jog
         set drain_x [expr {$left - 0.93}]
         set body_x [expr {$left - 0.33}]
-        set source_x [expr {$right + 0.33}]
+        set source_x [expr {$right + 0.63}]
         set outer [expr {max($ring + 0.085, $well)}]
         set west [expr {max(0.15 - $drain_x, $outer)}]
         set east [expr {max($source_x + 0.15, $outer)}]
@@ -152,6 +154,7 @@ proc draw_switches {} {
 
     # terminals: plates rise to their strap, every other net drops to its bus
     set risers {}
+    set bus_ends {}
     foreach device $placed {
         lassign $device name centre middle left right strip_y gate_x gate_y \
             drain_x body_x source_x half_height drain gate source body
@@ -189,6 +192,7 @@ proc draw_switches {} {
         lappend ends $body $body_x $row_y
 
         foreach {net column start} $ends {
+            dict lappend bus_ends $net $column
             set bus [dict get $bus_y $net]
             paint_rect metal2 [expr {$column - 0.15}] [expr {$bus - 0.2}] \
                 [expr {$column + 0.15}] $start
@@ -196,10 +200,12 @@ proc draw_switches {} {
         }
     }
 
-    # buses, full width so every net reaches both sides
+    # buses, from the left side to their last drop
+    dict lappend bus_ends vss [expr {$width - $pad / 2}]
     set ports {}
     dict for {net y} $bus_y {
-        paint_rect metal3 0 [expr {$y - $bus_width / 2}] $width [expr {$y + $bus_width / 2}]
+        set east [expr {[tcl::mathfunc::max {*}[dict get $bus_ends $net]] + 0.25}]
+        paint_rect metal3 0 [expr {$y - $bus_width / 2}] $east [expr {$y + $bus_width / 2}]
         lappend ports $net metal3 0.2 $y
     }
 
