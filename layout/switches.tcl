@@ -49,7 +49,7 @@ namespace eval switches {
 proc draw_switches {} {
     namespace import switches::*
 
-    # devices left to right, drain gate source body as in cells/sc_array.sp
+    # devices left to right, with drain, gate, source and body as in the schematic
     set devices {
         xb2pn nfet_01v8_lvt  8 0.15  b2 p1 ve1 vss
         xb2qn nfet_01v8_lvt  8 0.15  b2 p2 ve8 vss
@@ -217,7 +217,7 @@ proc draw_switches {} {
         set east [lindex $columns end]
         paint_rect metal2 [expr {$west - 0.13}] [expr {$strap_y - 0.15}] \
             [expr {$east + 0.13}] [expr {$strap_y + 0.15}]
-        set pad_x [expr {($west + $east) / 2}]
+        set pad_x [expr {round(($west + $east) * 50) / 100.0}]
         via2_at $pad_x $strap_y
         via3_at $pad_x $strap_y
         paint_rect metal4 [expr {$pad_x - $pad / 2}] [expr {$height - $pad}] \
@@ -238,5 +238,4 @@ proc draw_switches {} {
 
     property FIXED_BBOX "0 0 [on_grid $width] [on_grid $height]"
     return $ports
-    return
 }

@@ -20,7 +20,12 @@ foreach {net layer x y} $ports {
         [switches::on_grid $x] [switches::on_grid $y]
     label $net c -$layer
     port make [expr {[lsearch $order $net] + 1}]
+    if {$layer eq "metal4"} {
+        puts [format "pad %-4s %s centre %.3f %.3f um" $net $layer $x $y]
+    }
 }
+lassign [cellname list property sc_switches FIXED_BBOX] x0 y0 x1 y1
+puts [format "sc_switches %.3f x %.3f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]
 
 file mkdir [file join $root build layout]
 gds write [file join $root build layout sc_switches_test.gds]
