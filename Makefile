@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic test signoff startup psr linereg_held mismatch boundary harness offset_loop preset_edge crossings clean
+.PHONY: all caps logic switches test signoff startup psr linereg_held mismatch boundary harness offset_loop preset_edge crossings clean
 
 all: caps logic
 
@@ -16,6 +16,13 @@ cells/sc_array_caps.sp: navrix/vpp.py
 	$(PYTHON) -m navrix.vpp --write $@
 
 logic: logic-build
+
+# switch bank alone under an sc_array top cell
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+switches: build/layout/sc_switches_test.gds
+
+build/layout/sc_switches_test.gds: layout/switches.tcl layout/switches_test.tcl
+	$(MAGIC) layout/switches_test.tcl
 
 # main bench at the typical corner
 startup: all
