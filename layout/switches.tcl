@@ -145,8 +145,9 @@ proc draw_switches {} {
         select clear
         set top [expr {max($top, $row_y + 2 * $half_height)}]
 
-        lappend placed [list $name $centre $middle $left $right $strip_y $gate_x $gate_y \
-            $drain_x $body_x $source_x $half_height $drain $gate $source $body]
+        lappend placed [dict create centre $centre middle $middle left $left right $right \
+            strip_y $strip_y gate_x $gate_x gate_y $gate_y drain_x $drain_x body_x $body_x \
+            source_x $source_x drain $drain gate $gate source $source body $body]
     }
     set width [expr {$x - $slot_gap + 1.0 + $pad}]
     set strap_y [expr {$top + 1.0}]
@@ -156,8 +157,7 @@ proc draw_switches {} {
     set risers {}
     set bus_ends {}
     foreach device $placed {
-        lassign $device name centre middle left right strip_y gate_x gate_y \
-            drain_x body_x source_x half_height drain gate source body
+        dict with device {}
         set y [expr {$middle + $strip_y}]
         set ends {}
         foreach net [list $drain $source] strip [list $left $right] \
