@@ -76,7 +76,7 @@ proc draw_switches {} {
     set plates {b2 ts b1 b3}
     # Quiet nets sit at the bottom, each between two static ones, and the phases
     # nearest the devices, so that their drops run short beside the analog drops.
-    set buses {vss x vdd inm ve1 vout ve8 vref cal calb p1 p1b p2 p2b p1e p1eb
+    set buses {vss vref vdd x ve1 inm ve8 vout cal calb p1 p1b p2 p2b p1e p1eb
                p2e p2eb sh shb preset presetb}
 
     # floorplan, um
@@ -200,13 +200,19 @@ proc draw_switches {} {
         }
     }
 
-    # buses, from the left side to their last drop
-    dict lappend bus_ends vss [expr {$width - $pad / 2}]
+    # buses, each run out to the nearer side, where its port is
+    dict lappend bus_ends vss [expr {$pad / 2}] [expr {$width - $pad / 2}]
     set ports {}
     dict for {net y} $bus_y {
-        set east [expr {[tcl::mathfunc::max {*}[dict get $bus_ends $net]] + 0.25}]
-        paint_rect metal3 0 [expr {$y - $bus_width / 2}] $east [expr {$y + $bus_width / 2}]
-        lappend ports $net metal3 0.2 $y
+        set first [expr {[tcl::mathfunc::min {*}[dict get $bus_ends $net]] - 0.25}]
+        set last [expr {[tcl::mathfunc::max {*}[dict get $bus_ends $net]] + 0.25}]
+        if {$width - $first < $last} {
+            paint_rect metal3 $first [expr {$y - $bus_width / 2}] $width [expr {$y + $bus_width / 2}]
+            lappend ports $net metal3 [expr {$width - 0.2}] $y
+        } else {
+            paint_rect metal3 0 [expr {$y - $bus_width / 2}] $last [expr {$y + $bus_width / 2}]
+            lappend ports $net metal3 0.2 $y
+        }
     }
 
     # plate straps and their pads on the top edge
