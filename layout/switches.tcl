@@ -103,6 +103,7 @@ proc draw_switches {} {
     set last_plate ""
     set top 0
     set placed {}
+    # Gates are contacted at the bottom only, which leaves the top free for the plate risers.
     foreach {name type w l drain gate source body} $devices {
         box values 0 0 0 0
         magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 topc 0

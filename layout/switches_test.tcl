@@ -13,6 +13,8 @@ box values 0 0 0 0
 getcell sc_switches
 
 # port labels in the order of the schematic
+# The labels are sticky, because the top cell has no paint of its own and Magic
+# would otherwise move them to space and write no text.
 set order {vdd vss ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb
            sh shb cal calb preset presetb}
 foreach {net layer x y} $ports {
