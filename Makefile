@@ -3,26 +3,21 @@
 PYTHON ?= python3
 CONFIG := signoff/navrix.toml
 
-.PHONY: all caps logic switches test signoff startup psr linereg_held mismatch boundary harness offset_loop preset_edge crossings clean
+.PHONY: all logic layout test signoff startup psr linereg_held mismatch boundary harness offset_loop preset_edge crossings clean
 
-all: caps logic
+all: logic layout
 
 include logic/Makefile.inc
 
-# generated netlists
-caps: cells/sc_array_caps.sp
-
-cells/sc_array_caps.sp: navrix/vpp.py
-	$(PYTHON) -m navrix.vpp --write $@
-
 logic: logic-build
 
-# switch bank alone under an sc_array top cell
+# drawn array and switches
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-switches: build/layout/sc_switches_test.gds
+layout: build/layout/sc_array.gds
 
-build/layout/sc_switches_test.gds: layout/switches.tcl layout/switches_test.tcl
-	$(MAGIC) layout/switches_test.tcl
+build/layout/sc_array.gds: layout/sc_array.tcl
+	mkdir -p build/layout
+	LAYOUT_OUT=build/layout $(MAGIC) layout/sc_array.tcl > build/layout/draw.log 2>&1 || { tail -20 build/layout/draw.log; exit 1; }
 
 # main bench at the typical corner
 startup: all
@@ -85,9 +80,11 @@ crossings: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sc_array.toml
 	signoff run $(CONFIG)
 
 signoff: all
+	signoff run signoff/sc_array.toml
 	signoff run $(CONFIG)
 
 clean:

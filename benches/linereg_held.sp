@@ -27,6 +27,7 @@ vcal cal 0 0
 * the IP and its load
 xdut vdd 0 clk cal t0 t1 t2 t3 t4 t5 half cmp vref navrix
 cload vref 0 5p
+.include plates.inc
 
 * Start at the end of a phase 1 near the settled output, so that the loop only has to close
 * the last few mV and not slew from 0 V.
@@ -41,11 +42,16 @@ set num_threads=1
 let ncycles = cycles
 set cycles = "$&ncycles"
 
-* capacitor values of the netlist in use
-let c1 = @c.xdut.xcaps.c1[capacitance]
-let c2 = @c.xdut.xcaps.c2[capacitance]
-let c3 = @c.xdut.xcaps.c3[capacitance]
-let csum = c1 + c2 + c3 + @c.xdut.xcaps.cts[capacitance]
+* plate capacitances of the array in use
+tran 0.05n 12n
+meas tran q1 integ i(vplate_ts) from=0.5n to=3.5n
+meas tran q2 integ i(vplate_ts) from=3.5n to=6.5n
+meas tran q3 integ i(vplate_ts) from=6.5n to=9.5n
+meas tran qts integ i(vplate_ts) from=9.5n to=12n
+let c1 = abs(q1)
+let c2 = abs(q2)
+let c3 = abs(q3)
+let csum = abs(qts)
 set c1 = "$&c1"
 set c2 = "$&c2"
 set c3 = "$&c3"

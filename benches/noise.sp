@@ -2,8 +2,9 @@
 .include ../cells/navrix.sp
 
 .param phase=1
-* sc_array_caps values and the integrating capacitor, for the charge sum and the loop factor
-.param c1=0.5297p c2=5.0761p c3=1.0814p ci=3.636p
+* plate capacitances, read from the array in use before the noise runs, and the integrating capacitor
+.include plates.inc
+.param c1=1p c2=1p c3=1p ci=3.636p
 .csparam c1={c1}
 .csparam c2={c2}
 .csparam c3={c3}
@@ -38,8 +39,7 @@ vhalf half 0 0
 * analog core of the top level, with the loop closed through Ci
 xbias vdd 0 pbias pcasc nbias ncasc bias
 xpnp vdd 0 pbias pcasc ve1 ve8 pnp_core
-xswitches vdd 0 ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb cal calb preset presetb sc_array
-xcaps ts b1 b2 b3 0 sc_array_caps
+xarray vdd 0 ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb cal calb preset presetb sc_array
 xota vdd 0 0 inm vout pbias pcasc nbias ncasc t0 t1 t2 t3 t4 t5 half ota
 xci1 x vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xci2 x vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -58,6 +58,21 @@ rstim stim 0 1meg
 .control
 set num_threads=1
 * KLU gives wrong .noise results, so the sparse solver is used here.
+option sparse
+
+* plates
+tran 0.05n 12n
+meas tran q1 integ i(vplate_ts) from=0.5n to=3.5n
+meas tran q2 integ i(vplate_ts) from=3.5n to=6.5n
+meas tran q3 integ i(vplate_ts) from=6.5n to=9.5n
+let c1 = abs(q1)
+let c2 = abs(q2)
+let c3 = abs(q3)
+set c3 = "$&c3"
+alterparam c1 = $&c1
+alterparam c2 = $&c2
+alterparam c3 = $&c3
+reset
 option sparse
 
 * phase 1: charge sampled on the array
@@ -80,6 +95,7 @@ let sample1 = $sample1
 echo "sample2_v = $&sample2"
 
 * Phase-1 charge enters vout through the loop factor, phase-2 error directly.
+let c3 = $c3
 let alpha = c3/(ci + c3)
 let variance = sample1^2*alpha/(2 - alpha) + sample2^2/(alpha*(2 - alpha))
 let ktc_uvrms = sqrt(variance)*1e6

@@ -26,8 +26,7 @@ vcal cal 0 0
 xbias vdd 0 pbias pcasc nbias ncasc bias
 xpnp vdd 0 pbias pcasc ve1 ve8 pnp_core
 xphases vdd 0 clk cal calbuf calb p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb cmpclk preset presetb phases
-xswitches vdd 0 ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb calbuf calb preset presetb sc_array
-xcaps ts b1 b2 b3 0 sc_array_caps
+xarray vdd 0 ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb calbuf calb preset presetb sc_array
 xota vdd 0 inp inm vout pbias pcasc nbias ncasc t0 t1 t2 t3 t4 t5 half ota
 xcomparator vdd 0 vout ve1 cmpclk cmp comparator
 xci1 x vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -28,7 +28,6 @@ xbias1 vdd 0 pbias1 pcasc1 nbias1 ncasc1 bias
 xpnp1 vdd 0 pbias1 pcasc1 ve1a ve8a pnp_core
 xota1 vdd 0 0 inm1 out1 pbias1 pcasc1 nbias1 ncasc1 t0 t1 t2 t3 t4 t5 half ota
 xsw1 vdd 0 ve1a ve8a x1 inms1 out1 hold1 ts1 b1a b2a b3a gp1a gp1b gp1a gp1b gp2a gp2b gp2a gp2b gp1a gp1b low high low high sc_array
-xcaps1 ts1 b1a b2a b3a 0 sc_array_caps
 xci1a x1 out1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xci1b x1 out1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xchold1 hold1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -42,7 +41,6 @@ xbias2 vdd 0 pbias2 pcasc2 nbias2 ncasc2 bias
 xpnp2 vdd 0 pbias2 pcasc2 ve1b ve8b pnp_core
 xota2 vdd 0 0 inm2 out2 pbias2 pcasc2 nbias2 ncasc2 t0 t1 t2 t3 t4 t5 half ota
 xsw2 vdd 0 ve1b ve8b x2 inms2 out2 hold2 ts2 b1b b2b b3b gp2a gp2b gp2a gp2b gp1a gp1b gp1a gp1b gp2a gp2b low high low high sc_array
-xcaps2 ts2 b1b b2b b3b 0 sc_array_caps
 xci2a x2 out2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xci2b x2 out2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xchold2 hold2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -7,8 +7,7 @@ xpnp vdd vss pbias pcasc ve1 ve8 pnp_core
 
 * phases and switched-capacitor network
 xphases vdd vss clk cal calbuf calb p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb cmpclk preset presetb phases
-xswitches vdd vss ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb calbuf calb preset presetb sc_array
-xcaps ts b1 b2 b3 vss sc_array_caps
+xarray vdd vss ve1 ve8 x inm vout vref ts b1 b2 b3 p1 p1b p1e p1eb p2 p2b p2e p2eb sh shb calbuf calb preset presetb sc_array
 
 * integrator and calibration comparator
 xota vdd vss vss inm vout pbias pcasc nbias ncasc t0 t1 t2 t3 t4 t5 half ota

@@ -391,3 +391,92 @@ CI over 30 minutes and 200 core-minutes
    0.60285 V. Tried and dropped, in the same hand runs: device bypass
    (144 s, vout 1.9 mV off) and a maximum step of 20 or 40 ns (8 and 12 %
    faster).
+
+Layout
+------
+
+Straps coupled to the top plate
+   The first unit had top-plate strips on both of its edges, metal4
+   bands on the bottom plate only under the metal5 straps, and metal4
+   strips in between. The flat Magic extraction of the whole array gave
+   C2/C3 0.95 % low and C1/C3 0.3 % low. Each unit read 20.40 fF alone in
+   a 5 by 5 test array, but in the array every strap added about 3.3 fF
+   to its own plate. C2 has 10 straps for 227 units and C1 has 2 for 24,
+   so the share differed. A strap over a row of the test array coupled
+   1.0 fF to ts across seven units, through the gap between the bands of
+   two rows, where the top-plate strips cross on metal3, and by fringe to
+   the metal4 pieces of the top plate. A metal3 guard under that gap cut
+   it only to 0.76 fF. The unit now ends in bottom-plate strips on both
+   sides (13 strips, 12 gaps), the whole of metal4 is a lid on its own
+   bottom plate, and a metal3 guard on vss runs along every row
+   boundary, where the top plate crosses on metal1 and metal2 only. The
+   strap then couples nothing to ts in the test array, every unit reads
+   20.98 fF within 0.02 % and no longer depends on its neighbours, and the
+   extracted ratios of the array land within 0.01 % of 24/49 and 227/49.
+
+Eleven times the coupling in a second Magic session
+   A unit read 4.08 fF per strip pair in the session that drew it and
+   45.3 fF when it was read back. The extraction script had turned every
+   option off with ``extract no all`` and back on for capacitance and
+   coupling only, which leaves out ``adjust``. With Magic's default
+   options, as ``signoff extract`` runs them, both sessions agree.
+
+Stale cells in the build folder
+   The first arrays shorted ts to every plate, and one top cell held the
+   array twice. ``load`` found the cells of the previous run in the build
+   folder and the script painted over them. The script now deletes the
+   folder's ``.mag`` and ``.ext`` files before it draws.
+
+Dummies placed 0.15 um off
+   ``getcell`` puts a cell's bounding box, not its origin, at the box, so
+   the dummies, whose paint starts 0.15 um above their origin, sat off the
+   grid. Cells are now placed with ``child 0 0``.
+
+Rules the first array broke
+   Magic's full rules found the lids, which are wider than 3 um, 0.3 um
+   apart where met4.5b asks 0.4 um, the outer guards 0.15 um wide,
+   via4 0.30 um apart where two rows tap the same strap, and the straps
+   0.07 um past a via4. The lids and guards are now 0.4 um apart and
+   wide, the outer guards are widened, the taps of odd and even rows sit
+   4 um apart, and the straps are 3 um wide.
+
+Top plate to ground through the dummies
+   The top-plate strips reach their bus through the bottom ring row, and
+   the 24 spares keep their top-plate strips so that each column stays
+   joined, so ts has 1.54 pF to vss in the extraction, where the
+   schematic estimate had 74 fF. The integrator holds ts at its own
+   input in phase 2 and the switch grounds it in phase 1, so this charge
+   follows only the OTA's residual offset, which calibration nulls.
+
+Switch bank spacing errors at every source jog
+   Magic found 38 met2.2 errors (0.14 um), all at the jogs that take a
+   source or drain sideways to its drop column. The jog from the via1
+   landing stopped 0.02 um short of the column's outer edge and 0.01 um
+   above the landing's lower edge, which left a notch narrower than the
+   spacing rule. Every jog is now as tall as the via1 landing (0.32 um)
+   and runs flush to the far edge of its column.
+
+Port labels lost in the top cell
+   ``signoff extract`` reported every port without a label on a drawn
+   shape of the top cell. The top cell holds the bank and the array and
+   little paint of its own, so Magic moved each label to space and the
+   GDS had no text. The labels are now sticky (``label NAME c -metal3``),
+   which keeps their layer.
+
+Summing node coupled to vout and to the phases
+   With every bus of the bank across its full width and x between vout
+   and inm, the bank alone extracted x with 10.0 fF to vout, 10.6 fF to
+   inm and 0.91 fF to p2e, and vref with 9.8 fF to p1 and to inm. Each
+   bus now runs only to the nearer side, the analog nets sit between
+   static ones (vref between vss and vdd, x between vdd and ve1, inm
+   between ve1 and ve8, vout between ve8 and cal), and the phases sit
+   nearest the devices. x then has 0.12 fF to vout, 0.88 fF to inm and
+   0.42 fF to p2e, vref 0.82 fF to vout, and the bank's wiring fell from
+   407 to 220 fF.
+
+Dummy junctions booked twice on ts
+   Magic warns that xtd1 and xtd2, whose source and drain are both ts,
+   miss a terminal, and books the whole ts junction on one side of xtd2.
+   The extracted netlist holds 4.06 um2 of ts junction against 2.32 um2
+   drawn. LVS matches. We left it, because ts returns to ground every
+   cycle, so that junction carries no charge.

@@ -129,9 +129,12 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - Under every strap, the unit's ``ts`` strips are covered by a metal4
        shield tied to that unit's own bottom plate; strap-to-``ts``
-       coupling is checked on one unit first.
-     - Layout not drawn yet; the rule is listed with the layout item in
-       ``signoff/pending``
+       coupling is checked on one unit first. As drawn, the shield is a
+       lid over the whole unit and a metal3 guard on vss lies under the
+       gap between the lids of two rows (design notes, "Straps coupled to
+       the top plate").
+     - Rows ``ratio_c1_c3`` and ``ratio_c2_c3`` of ``signoff/sc_array.toml``
+       on the extracted array
 
 Review of the first landed circuit
 ----------------------------------

@@ -103,7 +103,7 @@ def main():
 
     try:
         # The model is fitted without mismatch, as in sign-off, then given this sample's readings.
-        fitted, cores, _ = model_bench.fit(setup)
+        fitted, cores, _ = model_bench.fit(setup, model_bench.read_plates(setup.netlist, "sc_array"))
         core = cores[min(model_bench.TEMPS, key=lambda temp: abs(temp - setup.temp))]
         body = sample_body(model_bench.bench_body("startup"))
         paths = [setup.deck("nominal", body), setup.deck("sample", body, header=sample_header)]

@@ -102,6 +102,7 @@ class Ratios:
     c1: float
     c2: float
     c3: float
+    other: float = 0.0  # the rest of the top plate's capacitance, to every other net
 
     @property
     def c1_c3(self):
@@ -113,17 +114,18 @@ class Ratios:
 
     @property
     def gain(self):
-        """Output per volt of residual offset at the summing node, (C1 + C2 + C3)/C3."""
-        return (self.c1 + self.c2 + self.c3) / self.c3
+        """Output per volt of residual offset at the summing node: the whole top plate over C3."""
+        return (self.c1 + self.c2 + self.c3 + self.other) / self.c3
 
 
 def read_ratios(text, cell="sc_array_caps", top="ts"):
-    """C1, C2 and C3 as the sums of the capacitors from the top plate to b1, b2 and b3 in one subcircuit.
+    """C1, C2 and C3 as the sums of the capacitors from the top plate to b1, b2 and b3 in one subcircuit,
+    and the rest of the top plate's capacitance.
 
     Summing every element between the two nets lets an extracted netlist, with its
     capacitance split over many elements, be read the same way."""
     lines = re.sub(r"\n\+", " ", text).split("\n")
-    inside, found, sums = False, False, {"b1": 0.0, "b2": 0.0, "b3": 0.0}
+    inside, found, sums, other = False, False, {"b1": 0.0, "b2": 0.0, "b3": 0.0}, 0.0
     for line in lines:
         words = line.split("$")[0].split(";")[0].split()
         if not words or words[0].startswith("*"):
@@ -148,15 +150,17 @@ def read_ratios(text, cell="sc_array_caps", top="ts"):
             farads = spice_number(value)
         except ModelError:
             raise ModelError(f"unreadable capacitance in: {line.strip()}") from None
-        for plate in sums:
-            if nodes == {top, plate}:
-                sums[plate] += farads
+        plate = next((name for name in sums if nodes == {top, name}), None)
+        if plate:
+            sums[plate] += farads
+        elif top in nodes and len(nodes) == 2:
+            other += farads
     if not found:
         raise ModelError(f"the netlist has no subcircuit {cell}")
     for index, plate in enumerate(sums, start=1):
         if sums[plate] <= 0:
             raise ModelError(f"no capacitor C{index} between {top} and {plate} in {cell}")
-    return Ratios(sums["b1"], sums["b2"], sums["b3"])
+    return Ratios(sums["b1"], sums["b2"], sums["b3"], other)
 
 
 # the model
@@ -219,7 +223,7 @@ def draw(model, temp_c, spread, count, seed):
     caps = caps * (1 + spread.ratio_sigma / math.sqrt(2) * generator.standard_normal((count, 3)))
     offset = generator.uniform(-spread.lsb / 2, spread.lsb / 2, size=count)
     c1, c2, c3 = caps.T
-    return (c1 * vbe1 + c2 * delta_vbe + offset * (c1 + c2 + c3) + model.injection_c) / c3
+    return (c1 * vbe1 + c2 * delta_vbe + offset * (c1 + c2 + c3 + model.ratios.other) + model.injection_c) / c3
 
 
 def yield_pct(vout, target=TARGET_V, window=WINDOW):

@@ -341,11 +341,19 @@ def read_mismatch(text, copies, what):
 
 
 def bench_body(name):
-    """benches/NAME.sp less its title, its .include of the top level and its .end, for the header and netlist here."""
+    """benches/NAME.sp less its title, its .include of the top level and its .end, for the header and netlist here.
+
+    The bench's own include files (plates.inc) stay, with their paths made absolute."""
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
     lines = text.split("\n")[1:]
-    kept = [line for line in lines if not re.match(r"(?i)^\s*\.(include|inc|lib|end)\b", line)]
+    kept = []
+    for line in lines:
+        own = re.match(r"(?i)^\s*\.inc(?:lude)?\s+(\S+\.inc)\s*$", line)
+        if own:
+            kept.append(f".include {(ROOT / 'benches' / own[1]).resolve()}")
+        elif not re.match(r"(?i)^\s*\.(include|inc|lib|end)\b", line):
+            kept.append(line)
     return f".include {ROOT / 'cells' / 'navrix.sp'}\n" + "\n".join(kept)
 
 

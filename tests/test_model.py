@@ -62,7 +62,8 @@ def test_ratios_from_generated_netlist():
     ratios = model.read_ratios(read_case("model_caps.sp"))
     assert ratios.c1_c3 == pytest.approx(24 / 49, rel=1e-9)
     assert ratios.c2_c3 == pytest.approx(230 / 49, rel=1e-9)
-    assert ratios.gain == pytest.approx(303 / 49, rel=1e-9)
+    # the top plate's 75 fF to vss counts in the gain of a summing-node offset
+    assert ratios.gain == pytest.approx((3030 + 75) / 490, rel=1e-9)
 
 
 def test_ratios_from_split_elements():
