@@ -303,10 +303,10 @@ proc draw_switches {} {
 
     # devices left to right, with drain, gate, source and body as in the schematic
     set devices {
-        xb2pn nfet_01v8_lvt  8 0.15  b2 p1 ve1 vss
-        xb2qn nfet_01v8_lvt  8 0.15  b2 p2 ve8 vss
-        xb2pp pfet_01v8_lvt  8 0.35  b2 p1b ve1 vdd
-        xb2qp pfet_01v8_lvt  8 0.35  b2 p2b ve8 vdd
+        xb2pn nfet_01v8_lvt 16 0.15  b2 p1 ve1 vss
+        xb2qn nfet_01v8_lvt 16 0.15  b2 p2 ve8 vss
+        xb2pp pfet_01v8_lvt 16 0.35  b2 p1b ve1 vdd
+        xb2qp pfet_01v8_lvt 16 0.35  b2 p2b ve8 vdd
         xts1  nfet_01v8      2 0.15  ts p1e vss vss
         xtd1  nfet_01v8      1 0.15  ts p1eb ts vss
         xts2  nfet_01v8      2 0.15  ts p2e x vss
@@ -511,7 +511,9 @@ snap internal
 box 0um 0um 0um 0um
 getcell vpp_array child 0 0
 set bank_x 30.0
-set bank_y -46.25
+set bank_top -14.0
+lassign [cellname list property sc_switches FIXED_BBOX] bank_x0 bank_y0 bank_x1 bank_y1
+set bank_y [expr {$bank_top - ($bank_y1 - $bank_y0) / 200.0}]
 box ${bank_x}um ${bank_y}um ${bank_x}um ${bank_y}um
 getcell sc_switches child 0 0
 proc pad {net} {

@@ -83,6 +83,31 @@ made a start-up about 2.5 times cheaper; the calibrating benches then took chgto
 minutes and 200 core-minutes" and "Decided comparator flipped in the calibrating benches"). No
 row, corner, temperature or sample was dropped.
 
+## Drawn array
+
+`layout/sc_array.tcl` draws the capacitor array and its switches in Magic (`make layout`, into
+`build/layout/`). The unit has 13 strips on metal1 to metal3, tied by stacked vias, 0.34 um wide
+and 0.30 um apart: the even strips are the bottom plate and end both sides of the unit, the odd
+strips are the top plate (ts) and run on through the units above and below. Metal4 over the unit
+is a lid on its own bottom plate. The top-plate strips stop at metal3, so about an eighth of the
+unit's value is the lid over them, across the metal3 to metal4 oxide, the same in every unit.
+18 by 18 units sit in a ring of dummies, 24 of C1, 227 of C2, 49 of C3 and 24 spares at the
+corners, with C1 and C3 in pairs of rows placed symmetrically about the centre and at columns
+symmetric about it. A metal5 strap runs along every row boundary, b2 on the even ones and the
+pair's own plate on the others, and each unit taps its own strap through a metal4 tab and via4.
+The plates are kept apart by vss: a wall on metal1 to metal4 between columns, a metal4 band under
+every strap with a notch around each tab, a metal3 guard where the top plate crosses a row
+boundary on metal1 and metal2 only, and stubs between the strip ends of two rows. The 21
+switches of `cells/sc_array.sp` come from the kit's device generators in a bank below the array.
+
+`signoff/sc_array.toml` judges the block alone at the three corners: DRC (the kit's KLayout deck
+and Magic's full rules), LVS with ts, b1, b2 and b3 as distinct nets, and the ratios of the
+extracted plates. `signoff/navrix.toml` gives sc_array its `layout`, so every whole-circuit bench
+and the model simulate the extracted array, and the model reads C1/C3 and C2/C3 from that
+netlist.
+
+RESULTS_ARRAY
+
 ## Supply ripple
 
 `make psr` holds the trim code at 31 at the typical corner (tt, 1.8 V, 27 C), lets the output settle
