@@ -218,3 +218,83 @@ run on their own. Each finding below is a failing case of the landed circuit.
      - serious
      - The row lists tt, slow and fast, 20 samples at each.
      - Row ``offset``
+
+Review of the drawn array
+-------------------------
+
+The first drawn array (VPP units with top-plate strips at their edges and
+a metal4 lid, no shields between plates) was read by a reviewer who had no
+part in it, with the script, the switch schematic, the layout notes and the
+ratio bench. The reviewer built and extracted the layout in a folder of its
+own and ran the held-code line regulation on copies of the netlist. Each
+finding below is a failing case of that array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The extraction added b2 to b3 604 fF, b2 to vss 1032 fF and b3 to
+       vss 202 fF. Held-code line regulation at slow, 1.4 to 1.98 V:
+       1.227 mV with the schematic estimate, 4.384 mV with the extracted
+       plate couplings added, 4.982 mV with the whole extraction.
+     - serious
+     - vss shields between the plates (walls, bands under the straps,
+       stubs between strip ends) and b2 switches twice as wide, so that
+       C2 and its shields settle to ve8 at ss, 1.4 V, -40 C (design
+       notes, "Plates coupled to each other")
+     - Row ``linereg`` on the extracted array
+   * - L2
+     - The 12 spares above the centre carried top-plate strips that led
+       nowhere, 248 fF of ts to vss, and ts to vss alone adds 0.5 mV to
+       the held-code line regulation.
+     - minor
+     - Those spares are dummies.
+     - Row ``linereg``
+   * - L3
+     - The model's gain of a summing-node offset was (C1 + C2 + C3)/C3 =
+       6.12 where the extracted top plate gives 7.64.
+     - minor
+     - The model counts the whole top plate (``Ratios.other``).
+     - ``tests/test_model.py``; rows ``model_agreement``, ``yield``
+   * - L4
+     - C1/C3 reads +0.12 %, nearly all of it from the top-level jogs,
+       where the b1 jog runs 87 um beside the ts bus; the array alone
+       reads +0.001 %.
+     - minor
+     - None within the 0.5 % rows; the design notes say which figure is
+       the array's alone.
+     - Rows ``ratio_c1_c3``, ``ratio_c2_c3``
+   * - L5
+     - LVS holds no capacitor, so a C2 unit without its via4 still
+       matches, and its ratio reads -0.45 %, inside the 0.5 % rows.
+     - minor
+     - Not built: a check of each plate's unit count. Listed in
+       ``signoff/pending`` (``plate_count_check``).
+     - None yet
+   * - L6
+     - The kit's density deck flags m4.pd.1d on the block (metal4 clear
+       area 0.367 against 0.40), and signoff runs no density rule on it.
+     - serious
+     - Not built: slotting the lids and bands. Listed in
+       ``signoff/pending`` (``metal4_density``).
+     - None yet
+   * - L7
+     - The unit departs from metal1 to metal4 strips: 12.7 % of its value
+       rests on the metal3 to metal4 oxide, the same in every unit.
+     - minor
+     - Recorded with its reason (design notes, "Straps coupled to the
+       top plate").
+     - ``tests/test_vpp.py``
+   * - L8
+     - The plate meter of the noise and held-code benches stepped ts to
+       -1 V, which turned the ts switches on, and read 9.94 pF for a
+       6.70 pF plate.
+     - minor
+     - ts steps to +1 V.
+     - ``benches/plates.inc``

@@ -154,8 +154,8 @@ class Unit:
     shorter than the other two."""
 
     strips: int = 13
-    length_um: float = 6.0  # facing length on metal1 and metal2
-    m3_length_um: float = 5.4
+    length_um: float = 7.4  # facing length on metal1 and metal2
+    m3_length_um: float = 1.8
     width_um: float = 0.34  # holds a via3 with its metal3 enclosure
     spacing_um: float = 0.30  # metal3 minimum spacing
     via_fill: float = 0.5  # share of a strip's length that the vias of one layer cover

@@ -25,7 +25,7 @@ def test_plain_stack_permittivity_and_unit():
     stack = vpp.read_stack(CASES / "plain_stack.tech")
     for lower, upper in (("li", "m1"), ("m1", "m2"), ("m3", "m4"), ("m4", "m5")):
         assert stack.relative_permittivity(lower, upper) == pytest.approx(4.0, rel=1e-5)
-    total, parts = vpp.unit_capacitance(stack)
+    total, parts = vpp.unit_capacitance(stack, vpp.Unit(length_um=6.0, m3_length_um=5.4))
     # every gap 0.5 um, every metal 0.5 um thick, epsilon 4; 12 gaps of strips 0.34 um wide, 0.30 um apart
     eps = vpp.EPSILON_0 * 4
     per_um = eps * (0.5 / 0.3 + 2 / math.pi * math.log(1 + 0.34 / 0.3))

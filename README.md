@@ -5,7 +5,8 @@ controllers of a power-management chip, on SKY130 (sky130A), for a 1.4 to
 1.98 V supply and -40 to 125 C. A switched-capacitor integrator adds
 C1·VBE1 and C2·ΔVBE from a 1:8 pnp core and balances the sum against
 C3·Vout, so the output rests on the ratios of lateral-flux VPP capacitors
-(metal1 to metal4 strips tied by stacked vias). A 6-bit successive-approximation
+(strips on metal1 to metal3 tied by stacked vias, under a metal4 lid on the bottom plate).
+The array and its switches are drawn and extracted. A 6-bit successive-approximation
 calibration trims the OTA's offset at power-on. The 500 kHz clock and the reset
 come from outside.
 
@@ -21,67 +22,67 @@ come from outside.
 ## Results
 
 The table is `spec/table.md` of the whole sign-off run made with `.ci/run` on a clean clone of
-commit fdc0a7e on 2026-12-25 (`signoff run signoff/navrix.toml`). Every figure comes from the
-schematic: no block is drawn yet, so no row is held to an extracted netlist. The model rows come
-from the behavioural model, fitted at each corner from block simulations of the same run. The
-corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.4 V, -40 C, res and cap high) and fast (ff, 1.98 V,
-125 C, res and cap low). The row `offset` ran 20 mismatch samples at each of the three corners, 60
-in all. Stretch rows gate nothing.
+commit e286931 on 2026-12-25 (`signoff run signoff/navrix.toml`). Every bench that holds the
+capacitor array simulates it as extracted from the drawn layout (`layout/sc_array.tcl`); the
+other blocks are simulated from their SPICE. signoff's Status column says "on the schematic"
+whenever any block of a bench is simulated from SPICE, so the Array column says which rows ran the
+extracted array. The model rows come from the behavioural model, fitted at each corner from block
+simulations of the same run, with C1/C3 and C2/C3 read from the extracted netlist. The corners are
+tt (tt, 1.8 V, 27 C), slow (ss, 1.4 V, -40 C, res and cap high) and fast (ff, 1.98 V, 125 C, res
+and cap low). The row `offset` ran 20 mismatch samples at each of the three corners, 60 in all.
+Stretch rows gate nothing.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| output after calibration, whole circuit, typical corner alone | at least 0.591, at most 0.609 | 0.60452 | V | tt | 0.60452 | 0.60452 | met on the schematic |
-| output within 1.5% of 0.600 V after calibration, whole circuit, every corner and temperature | at least 0.591, at most 0.609 | 0.60472 | V | slow temp=27 | 0.59712 | 0.60472 | met on the schematic |
-| done raised, from the end of a 10 us supply ramp | at most 100 | 38.005 | us | slow | 38.005 | 38.005 | met on the schematic |
-| output within 1% of its final value, from the end of a 10 us supply ramp | at most 100 | 70.216 | us | slow | 56.025 | 70.216 | met on the schematic |
-| self-biased current reference within 5% of its final current, worse of a 10 us and a 1 ms supply ramp | at most 20 | 3.73 | us | slow | 0.51 | 3.73 | met on the schematic |
-| magnitude of the OTA input offset left after calibration | at most 0.6 | 0.33735 | mV | fast sample 5 | 0.00179 | 0.33735 | met on the schematic |
-| box method, -40 to 125 C | at most 60 | 39.072 | ppm/C | tt | 39.072 | 39.072 | met on the schematic |
-| box method, -40 to 125 C | at most 30 | 39.072 | ppm/C | tt | 39.072 | 39.072 | missed on the schematic (stretch) |
-| output change from a 1.4 V to a 1.98 V supply | at most 2 | 1.163 | mV | slow | 0.2649 | 1.163 | met on the schematic |
-| mean supply current after calibration, clock running | at most 40 | 30.192 | uA | tt | 30.192 | 30.192 | met on the schematic |
-| OTA loop phase margin, worse of the hold and transfer phases, with the output load | at least 45 | 81.158 | deg | tt | 81.158 | 101.58 | met on the schematic |
-| largest model-to-transistor output difference at -40, 27 and 125 C | at most 2 | 0.4723 | mV | slow | 0.2526 | 0.4723 | met on the schematic |
-| share of 2000 model mismatch samples within 2% of 0.600 V at 1.4 V, -40 C | at least 99 | 100 | % | slow | 100 | 100 | met on the schematic |
-| integrated kT/C output noise, an estimate from .noise | at most 50 | 381.19 | uVrms | tt | 381.19 | 381.19 | missed on the schematic (stretch) |
-| self-checking bench around the calibration logic and its model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 19.988 | ns | tt | 19.988 | 19.988 | met |
-| worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1711 | ns | tt | 0.1711 | 0.1711 | met |
-| detailed-route DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| bias follower loop phase margin, pnp core and OTA on the bias lines | at least 45 | 79.865 | deg | fast temp=125 | 79.865 | 81.996 | met on the schematic |
-| wrong decisions with one input 30 mV from either rail and the other at ve1, read through the evaluate phase | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic |
-| trim reach below mid-scale, input-referred, at code 0 | at least 16, at most 19 | 16.744 | mV | fast temp=-40 | 16.744 | 17.855 | met on the schematic |
-| trim reach above mid-scale, input-referred, at code 63 | at least 16, at most 19 | 16.712 | mV | fast temp=-40 | 16.712 | 17.826 | met on the schematic |
-| trim step, input-referred | at least 0.51, at most 0.6 | 0.53104 | mV | fast temp=-40 | 0.53104 | 0.56636 | met on the schematic |
-| residual OTA input offset with a planted input offset of +-10 mV and +-0.1 mV | at most 0.6 | 0.23839 | mV | slow planted=10 | 0.02873 | 0.23839 | met on the schematic |
-| sat raised for a planted input offset of +-25 mV, beyond the trim span | at least 1 | 1 |  | tt planted=25 | 1 | 1 | met on the schematic |
-| residual OTA input offset at 125 C with the code found at -40 C, and the reverse, planted offsets of +-10 mV | at most 0.6 | 0.66206 | mV | fast planted=-10 tcal=-40 | 0.01058 | 0.66206 | missed on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Array |
+|---|---|---|---|---|---|---|---|---|
+| output after calibration, whole circuit, typical corner alone | at least 0.591, at most 0.609 | 0.60492 | V | tt | 0.60492 | 0.60492 | met on the schematic | extracted |
+| output within 1.5% of 0.600 V after calibration, whole circuit, every corner and temperature | at least 0.591, at most 0.609 | 0.60515 | V | fast temp=27 | 0.59606 | 0.60515 | met on the schematic | extracted |
+| done raised, from the end of a 10 us supply ramp | at most 100 | 38.006 | us | slow | 38.005 | 38.006 | met on the schematic | extracted |
+| output within 1% of its final value, from the end of a 10 us supply ramp | at most 100 | 76.543 | us | slow | 60.022 | 76.543 | met on the schematic | extracted |
+| self-biased current reference within 5% of its final current, worse of a 10 us and a 1 ms supply ramp | at most 20 | 3.73 | us | slow | 0.51 | 3.73 | met on the schematic | not in the bench |
+| magnitude of the OTA input offset left after calibration | at most 0.6 | 0.35425 | mV | tt sample 5 | 0.00179 | 0.35425 | met on the schematic | extracted |
+| box method, -40 to 125 C | at most 60 | 45.73 | ppm/C | tt | 45.73 | 45.73 | met on the schematic | extracted |
+| box method, -40 to 125 C | at most 30 | 45.73 | ppm/C | tt | 45.73 | 45.73 | missed on the schematic (stretch) | extracted |
+| output change from a 1.4 V to a 1.98 V supply | at most 2 | 1.6524 | mV | slow | 0.5929 | 1.6524 | met on the schematic | extracted |
+| mean supply current after calibration, clock running | at most 40 | 30.556 | uA | tt | 30.556 | 30.556 | met on the schematic | extracted |
+| OTA loop phase margin, worse of the hold and transfer phases, with the output load | at least 45 | 81.272 | deg | tt | 81.272 | 87.899 | met on the schematic | extracted |
+| largest model-to-transistor output difference at -40, 27 and 125 C | at most 2 | 1.6446 | mV | slow | 1.0644 | 1.6446 | met on the schematic | extracted |
+| share of 2000 model mismatch samples within 2% of 0.600 V at 1.4 V, -40 C | at least 99 | 100 | % | slow | 100 | 100 | met on the schematic | extracted |
+| integrated kT/C output noise, an estimate from .noise | at most 50 | 347.03 | uVrms | tt | 347.03 | 347.03 | missed on the schematic (stretch) | extracted |
+| self-checking bench around the calibration logic and its model | at most 0 | 0 |  | tt | 0 | 0 | met | not in the bench |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | not in the bench |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 19.988 | ns | tt | 19.988 | 19.988 | met | not in the bench |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1711 | ns | tt | 0.1711 | 0.1711 | met | not in the bench |
+| detailed-route DRC violations of the calibration logic | at most 0 | 0 |  | tt | 0 | 0 | met | not in the bench |
+| bias follower loop phase margin, pnp core and OTA on the bias lines | at least 45 | 79.865 | deg | fast temp=125 | 79.865 | 81.996 | met on the schematic | not in the bench |
+| wrong decisions with one input 30 mV from either rail and the other at ve1, read through the evaluate phase | at most 0 | 0 |  | tt temp=-40 | 0 | 0 | met on the schematic | not in the bench |
+| trim reach below mid-scale, input-referred, at code 0 | at least 16, at most 19 | 16.744 | mV | fast temp=-40 | 16.744 | 17.855 | met on the schematic | not in the bench |
+| trim reach above mid-scale, input-referred, at code 63 | at least 16, at most 19 | 16.712 | mV | fast temp=-40 | 16.712 | 17.826 | met on the schematic | not in the bench |
+| trim step, input-referred | at least 0.51, at most 0.6 | 0.53104 | mV | fast temp=-40 | 0.53104 | 0.56636 | met on the schematic | not in the bench |
+| residual OTA input offset with a planted input offset of +-10 mV and +-0.1 mV | at most 0.6 | 0.23839 | mV | slow planted=10 | 0.02873 | 0.23839 | met on the schematic | extracted |
+| sat raised for a planted input offset of +-25 mV, beyond the trim span | at least 1 | 1 |  | tt planted=25 | 1 | 1 | met on the schematic | extracted |
+| residual OTA input offset at 125 C with the code found at -40 C, and the reverse, planted offsets of +-10 mV | at most 0.6 | 0.66206 | mV | fast planted=-10 tcal=-40 | 0.01058 | 0.66206 | missed on the schematic | extracted |
 
 The run ended SIGNOFF OPEN, exit 0: the one row missed, `trim_drift` (0.662 mV at fast with
 -10 mV planted, the code found at -40 C read at 125 C), is in `signoff/pending` after three
-attempts, and the three planted faults were caught.
-
-A second clean-clone run, of the next commit, ended on a time-out in two offset runs: the
-operating-point reads after the calibration had set up the logic's co-simulation again, and one
-such setup hung (design notes, "Offset runs that hung"). The reads now run in a process of their
-own with the same mismatch draw: at tt and fast all 52 runs (20 samples and six planted cases a
-corner) print the same code and offsets as the single-process bench of commit 44379fd
-(`signoff sim signoff/navrix.toml offset --corner tt,fast` on both commits). A third clean-clone
-run, of commit 18689bf, ended SIGNOFF OPEN with the table above, in 15 min 04 s and
-108 core-minutes.
+attempts, and the three planted faults were caught. The same CI run signed off
+`signoff/sc_array.toml` (SIGNOFF PASS, below). Against the schematic estimate of the array
+(commit fdc0a7e) the extracted array moved vout at tt from 0.60452 to 0.60492 V, the temperature
+coefficient from 39.1 to 45.7 ppm/C, the line regulation at slow from 1.16 to 1.65 mV and the
+model's agreement from 0.47 to 1.64 mV, each still inside its limit. The first drawn array missed
+the line regulation at 5.32 mV, mended in the array and its switches (design notes, "Plates
+coupled to each other").
 
 ### CI time
 
-That run took 15 min 28 s on 8 cores (the spec check 13.2 min, the faults 2.2 min) and
-110 core-minutes of CPU (6478 s user and 115 s system, from `time`), against the 30 minutes and
-200 core-minutes that CI must stay under. The run before the change below took 34 min 23 s and
-248 core-minutes. Most of a whole-circuit transient went into loading devices, and most devices
-were repeated units, so units in parallel are now one kit instance with `mult` and `m`, which
-made a start-up about 2.5 times cheaper; the calibrating benches then took chgtol 1e-15, at about
-1.6 times the CPU, so that a decided comparator keeps its state (design notes, "CI over 30
-minutes and 200 core-minutes" and "Decided comparator flipped in the calibrating benches"). No
-row, corner, temperature or sample was dropped.
+That run took 16 min 44 s on 8 cores and 112 core-minutes of CPU (6608 s user and 126 s system,
+from `time`), with the layout built and `signoff/sc_array.toml` run (DRC, LVS, extraction, the
+ratio and area benches and the strap fault), against the 30 minutes and 200 core-minutes that CI
+must stay under. The clean-clone run of commit 02f20ad, with the schematic estimate of the array,
+took 19 min 13 s and 123 core-minutes. Units in parallel are one kit instance with `mult` and
+`m`, which made a start-up about 2.5 times cheaper, and the calibrating benches run with chgtol
+1e-15, at about 1.6 times the CPU, so that a decided comparator keeps its state (design notes,
+"CI over 30 minutes and 200 core-minutes" and "Decided comparator flipped in the calibrating
+benches"). No row, corner, temperature or sample was dropped.
 
 ## Drawn array
 
@@ -106,14 +107,42 @@ extracted plates. `signoff/navrix.toml` gives sc_array its `layout`, so every wh
 and the model simulate the extracted array, and the model reads C1/C3 and C2/C3 from that
 netlist.
 
-RESULTS_ARRAY
+The run of `signoff/sc_array.toml` in the clean-clone CI run of commit e286931 ended SIGNOFF PASS:
+zero DRC errors, an LVS match, both ratio rows met and the planted strap fault
+(`tests/faults/strap_swap.patch`, the b2 and b3 straps swapped in the strap table) caught by LVS.
+Every figure below is from the extracted layout.
+
+| Figure | Value |
+| --- | --- |
+| C1, C2, C3 (extracted plate to ts) | 422.24, 3985.64, 860.56 fF |
+| C1/C3 against 24/49 | +0.176 % (limit 0.5 %) |
+| C2/C3 against 227/49 | -0.026 % (limit 0.5 %) |
+| ts to vss | 1.99 pF |
+| b2 to b3, b1 to b2 | 77 fF, 31 fF |
+| drawn area of the array (units, ring, straps and buses) | 35188 um2 |
+| cap_mim_m3_1 of the same 5.27 pF, drawn by the kit's generator | 2920 um2 |
+| ratio of the two | 12.05 |
+
+The VPP array takes twelve times the area of a MIM capacitor of the same value. The ratios rest
+on lithography and the shields that keep the plates apart take much of the area, and the
+stretch row `area_ratio` (at most 1) records that this is not met.
+
+| Unit | `navrix/vpp.py` | Magic extraction |
+| --- | --- | --- |
+| first unit, 10 strips on metal1 to metal4, 6.1 um long | 25.11 fF (the estimate as of commit 02f20ad, with metal4 strips) | 20.2 fF (one unit with its closing strip) |
+| drawn unit, 13 strips, metal4 lid, shields | 15.76 fF | 17.56 fF (C3/49 of the extracted array) |
+
+Magic extracts no capacitance across the via walls (2.0 fF of the estimate for the drawn unit)
+and counts more fringe than the estimate's conformal term, so the two differ by 11 % on the
+drawn unit. The ratios do not depend on it.
 
 ## Supply ripple
 
 `make psr` holds the trim code at 31 at the typical corner (tt, 1.8 V, 27 C), lets the output settle
 on a quiet supply, then adds a 20 mV (amplitude) sine to vdd and reads vref over whole beat periods
 of the ripple against the nearest clock harmonic. The clock comes from a quiet source. The record
-below was made at commit b21812d; the quiet level is 0.60475 V with 0.51 mV peak to peak of clock
+below was made at commit b21812d, on the schematic estimate of the array before it was drawn, and
+has not been rerun on the extracted array; the quiet level is 0.60475 V with 0.51 mV peak to peak of clock
 ripple.
 
 | Ripple (kHz) | Largest deviation (mV) | Peak to peak (mV) | Mean shift (mV) | vref low (V) | vref high (V) | Inside 0.591 to 0.609 V |
@@ -142,7 +171,8 @@ were tried, and the case stays open in `signoff/pending`.
 `make mismatch` calibrates and settles five fixed-seed mismatch samples (seed 1) of the whole
 circuit at the slow corner (ss, 1.4 V, -40 C) and compares each with the behavioural model given
 that sample's VBE1, dVBE and summing-node residual, each read as a shift from the same reads
-without mismatch. The record below was made at commit b21812d. Without mismatch the same run gave
+without mismatch. The record below was made at commit b21812d, on the schematic estimate of
+the array before it was drawn, and has not been rerun on the extracted array. Without mismatch the same run gave
 code 31 and 0.60279 V, with the model 0.16 mV below.
 
 | Sample | Code | vout (V) | VBE1 (V) | dVBE (mV) | Residual (mV) | Model (V) | Model error (mV) | Inside 0.591 to 0.609 V |
@@ -167,7 +197,12 @@ corner:
 
     make startup
 
-The tests: pytest, then the whole sign-off run on `signoff/navrix.toml`:
+The drawn array and switches, built into `build/layout/`:
+
+    make layout
+
+The tests: pytest, then the sign-off runs on `signoff/sc_array.toml` (the drawn block alone) and
+`signoff/navrix.toml` (the whole circuit):
 
     make test
 
@@ -195,21 +230,24 @@ below:
 | Icarus Verilog 13 | the calibration logic and its testbench |
 | Python 3 with pytest and NumPy | the VPP unit capacitance, the behavioural model, the held-code runner and their tests |
 | OpenROAD flow scripts (sky130hd) | the calibration logic from RTL to a routed block (`flow/run_flow.py`) |
-| sky130A PDK at `$PDK_ROOT` | device models and the Magic technology file |
+| Magic 8.3 | draws the array and switches from `layout/sc_array.tcl`, with the kit's device generators |
+| sky130A PDK at `$PDK_ROOT` | device models, the Magic technology file and device generators |
 
 ## Files
 
 | Path | Contents |
 | --- | --- |
-| `cells/` | one block a file, hand-written SPICE; `sc_array_caps.sp` is generated by the script named in its first line |
+| `cells/` | one block a file, hand-written SPICE |
+| `layout/sc_array.tcl` | the drawn core: VPP units, dummy ring, straps and the switch bank, in one Magic script |
 | `logic/` | `navrix_cal.sv` and its self-checking testbench |
-| `navrix/vpp.py` | VPP unit capacitance from the kit's metal stack; writes `cells/sc_array_caps.sp` |
+| `navrix/vpp.py` | VPP unit capacitance from the kit's metal stack |
+| `navrix/ratios.py`, `navrix/area.py` | the extracted ratios, and the array's area against cap_mim_m3_1 of the same value |
 | `navrix/model.py`, `navrix/model_bench.py` | behavioural model of the reference, fitted from block simulations at each corner |
 | `navrix/held_code.py` | calibrates with the logic, then reads the offset at held codes in the same run (offset and trim-drift benches) or reruns with the code held (temperature bench) |
 | `navrix/mismatch.py` | the whole-circuit mismatch record against the model |
 | `flow/` | OpenROAD flow configuration, constraints and script for the logic |
 | `benches/` | ngspice decks, one a bench, and `offset_top.inc`, the part the two offset decks share; `records.toml` and `calibration.toml` list the records run outside CI |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, the list of open items, and `crossings.toml` with the crossing corners |
+| `signoff/` | the sign-off configurations (`navrix.toml`, and `sc_array.toml` for the drawn block), the copy of the locked limits, the list of open items, and `crossings.toml` with the crossing corners |
 | `doc/` | design review, design notes, crossing runs |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
 | `tests/` | pytest tests; `tests/cases/` holds inputs written for them |
