@@ -410,9 +410,11 @@ Straps coupled to the top plate
    sides (13 strips, 12 gaps), metal4 over it is its own bottom plate or
    vss, and the top plate crosses each row boundary on metal1 and metal2
    only, under a metal3 guard. The strap then couples nothing to ts in
-   the test array, every unit reads the same within 0.02 %, and the
-   extracted ratios of the array alone land within 0.01 % of 24/49 and
-   227/49. The top-plate strips stop at metal3, so the unit departs from
+   the test array, every unit reads the same within 0.02 %, and a flat
+   extraction of that array alone, without the switch bank and before
+   the shields below, landed within 0.01 % of 24/49 and 227/49. The
+   drawn block reads +0.18 % and -0.03 %, most of it from the top-level
+   jogs beside the ts bus. The top-plate strips stop at metal3, so the unit departs from
    metal1 to metal4 strips: about an eighth of its value is the lid over
    the top-plate strips, across the metal3 to metal4 oxide, which is the
    same for every unit and leaves the ratios alone.
@@ -420,10 +422,12 @@ Straps coupled to the top plate
 Plates coupled to each other
    With the array extracted, vout at slow (-40 C, 1.4 V) read 0.59817 V
    where the schematic estimate read 0.60279 V, and the line regulation
-   at slow rose from 1.16 to 5.32 mV. The extraction held 0.60 pF from b2
+   at slow rose from 1.16 to 5.32 mV (``signoff run`` of the first drawn
+   array, against the clean-clone run of commit 02f20ad). The extraction held 0.60 pF from b2
    to b3 and 0.27 pF from b1 to b2, between neighbouring units and from
-   each strap to the units of other plates beneath it. The same start-up
-   with those two elements taken out of the netlist read 0.60284 V. The
+   each strap to the units of other plates beneath it. The same start-up,
+   run by hand with ngspice on a copy of its run folder with those two
+   elements taken out of the extracted netlist, read 0.60284 V. The
    plates of different capacitors are now kept apart by vss: a wall on
    metal1 to metal4 between columns, a metal4 band under every strap with
    a notch around the tab of each unit that taps it, and a vss stub on
@@ -432,18 +436,19 @@ Plates coupled to each other
    0.031 pF, and the line regulation at slow to 3.46 mV (``signoff sim``
    linereg at slow). The rest is the load that the shields put on the
    loop in phase 2, b3 0.83 pF to vss on the OTA's output, ts 2.0 pF to
-   vss and b2 2.9 pF to vss on the pnp branches: the same run read
-   1.62 mV with b3's element taken out, 1.95 mV with ts's and 2.41 mV
-   with b2's. Two changes in the same netlist told which of these loads
-   the settling: three times wider b3 switches gave 3.61 mV and twice
+   vss and b2 2.9 pF to vss on the pnp branches: the same run, by hand
+   on copies of its folder, read 1.62 mV with b3's element taken out,
+   1.95 mV with ts's and 2.41 mV with b2's. Three changes in the same
+   netlist told which of these loads the settling: three times wider b3 switches gave 3.61 mV and twice
    the OTA's output branch current 7.86 mV, while twice wider b2
    switches to ve8 gave 1.90 mV. C2 and the 2.9 pF of its shields had
    not settled to ve8 at ss, 1.4 V, -40 C, where the transmission gate
    runs with little overdrive. The four b2 switches are now 16 um wide
    in place of 8 um, which leaves their charge on the bottom plate after
    the top plate has opened. The line regulation then reads 1.65 mV at
-   slow and 0.59 mV at tt (``signoff sim`` linereg), with vref at
-   1.4 V within 0.06 mV of the schematic estimate.
+   slow and 0.59 mV at tt (``signoff sim`` linereg, and the clean-clone
+   run of commit e286931), with vref at 1.4 V within 0.06 mV of the
+   schematic estimate.
 
 Eleven times the coupling in a second Magic session
    A unit read 4.08 fF per strip pair in the session that drew it and
@@ -474,7 +479,7 @@ Rules the first array broke
 Top plate to ground through the dummies
    The top-plate strips reach their bus through the bottom ring row, and
    the spares below the centre keep their top-plate strips so that each
-   column stays joined. With the shields, ts has 1.99 pF to vss in the
+   column stays joined. With the shields, ts has 2.00 pF to vss in the
    extraction, where the schematic estimate had 74 fF. The twelve spares
    above the centre carried top-plate strips that led nowhere (0.25 pF
    of it) and are now drawn as dummies. The model counts the whole top

@@ -110,14 +110,14 @@ netlist.
 The run of `signoff/sc_array.toml` in the clean-clone CI run of commit e286931 ended SIGNOFF PASS:
 zero DRC errors, an LVS match, both ratio rows met and the planted strap fault
 (`tests/faults/strap_swap.patch`, the b2 and b3 straps swapped in the strap table) caught by LVS.
-Every figure below is from the extracted layout.
+Every figure in the table below is from the extracted layout of that run.
 
 | Figure | Value |
 | --- | --- |
 | C1, C2, C3 (extracted plate to ts) | 422.24, 3985.64, 860.56 fF |
 | C1/C3 against 24/49 | +0.176 % (limit 0.5 %) |
 | C2/C3 against 227/49 | -0.026 % (limit 0.5 %) |
-| ts to vss | 1.99 pF |
+| ts to vss | 2.00 pF |
 | b2 to b3, b1 to b2 | 77 fF, 31 fF |
 | drawn area of the array (units, ring, straps and buses) | 35188 um2 |
 | cap_mim_m3_1 of the same 5.27 pF, drawn by the kit's generator | 2920 um2 |
@@ -127,10 +127,10 @@ The VPP array takes twelve times the area of a MIM capacitor of the same value. 
 on lithography and the shields that keep the plates apart take much of the area, and the
 stretch row `area_ratio` (at most 1) records that this is not met.
 
-| Unit | `navrix/vpp.py` | Magic extraction |
+| Unit | `navrix/vpp.py` (`python3 -m navrix.vpp`) | Magic extraction |
 | --- | --- | --- |
-| first unit, 10 strips on metal1 to metal4, 6.1 um long | 25.11 fF (the estimate as of commit 02f20ad, with metal4 strips) | 20.2 fF (one unit with its closing strip) |
-| drawn unit, 13 strips, metal4 lid, shields | 15.76 fF | 17.56 fF (C3/49 of the extracted array) |
+| first unit, 10 strips on metal1 to metal4, 6.1 um long | 25.11 fF (the estimate as of commit 02f20ad, with metal4 strips) | 20.2 fF (a flat Magic extraction of one unit with its closing strip, outside CI) |
+| drawn unit, 13 strips, metal4 lid, shields | 15.76 fF | 17.56 fF (C3/49 of the extracted array, run of e286931) |
 
 Magic extracts no capacitance across the via walls (2.0 fF of the estimate for the drawn unit)
 and counts more fringe than the estimate's conformal term, so the two differ by 11 % on the
