@@ -521,14 +521,6 @@ C2/C3 read from the extracted netlist. *Layout* is the drawn array alone.
      - \%
      - at least 99
      - model
-   * - Output spread, one sigma
-     - slow (1.4 V, -40 C), 2000 samples
-     -
-     - 1.89
-     -
-     - mV
-     -
-     - model
    * - Spread of C1/C3, one sigma
      - kit VPP mismatch scaled to the extracted plates, three corners
      - 0.049
@@ -640,15 +632,18 @@ silent in a transient, so the kT/C row is an estimate from a .noise run in each
 phase, not a measurement of the clocked circuit (the model bench of the same
 run prints 295 uVrms at slow and 514 uVrms at fast for the same estimate). The supply current
 does not include the calibration logic, which runs in Icarus in every bench;
-the specification bounds it at tt alone. The output spread and the capacitor
-spreads are the model's: its VBE1 and dVBE spread comes from 20 copies of the
+the specification bounds it at tt alone. The yield and the capacitor spreads
+are the model's: its VBE1 and dVBE spread comes from 20 copies of the
 bias and pnp core with the kit's mismatch on (seed 4242, -40 C), its residual
 offset is uniform within half the trim LSB of its core run at -40 C, and each
 capacitor's spread is scaled from 1000 copies of the kit's
 sky130_fd_pr__cap_vpp_08p6x07p8_m1m2m3_shieldl1 with its mismatch on
 (seed 7001) by the kit's own area law. The kit has no cell like the drawn unit,
 so the area law applied to it is an assumption. Each of these runs is named in
-the model bench's log (``spread ...`` lines).
+the model bench's log (``spread ...`` lines). The datasheet gives no one-sigma
+output spread. The model's comes from its VBE1, dVBE, residual and capacitor
+terms alone, and whole-circuit mismatch samples at slow spread wider than it,
+so it is no bound on the part's spread.
 
 The line regulation misses at slow. The bench reads the 1.98 V level 100 us
 after the supply rises, once vref has settled. Read 50 us after the rise, as

@@ -377,3 +377,10 @@ finding below is a failing case of the extracted reference.
      - serious if confirmed
      - Not built.
      - ``signoff/pending`` (``stability_gain_fast``)
+   * - E10
+     - Whole-circuit mismatch samples at slow, on the extracted array,
+       spread wider than the datasheet's one-sigma output spread, which
+       came from the model's terms alone.
+     - minor
+     - Row withdrawn; the yield row stays.
+     - Datasheet
