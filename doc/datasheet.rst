@@ -642,8 +642,9 @@ sky130_fd_pr__cap_vpp_08p6x07p8_m1m2m3_shieldl1 with its mismatch on
 so the area law applied to it is an assumption. Each of these runs is named in
 the model bench's log (``spread ...`` lines). The datasheet gives no one-sigma
 output spread. The model's comes from its VBE1, dVBE, residual and capacitor
-terms alone, and whole-circuit mismatch samples at slow spread wider than it,
-so it is no bound on the part's spread.
+terms alone, and whole-circuit mismatch samples at slow on the extracted array
+(the run described in commit 154d137, outside CI) spread wider than it, so it
+is no bound on the part's spread.
 
 The line regulation misses at slow. The bench reads the 1.98 V level 100 us
 after the supply rises, once vref has settled. Read 50 us after the rise, as

@@ -378,9 +378,8 @@ finding below is a failing case of the extracted reference.
      - Not built.
      - ``signoff/pending`` (``stability_gain_fast``)
    * - E10
-     - Whole-circuit mismatch samples at slow, on the extracted array,
-       spread wider than the datasheet's one-sigma output spread, which
-       came from the model's terms alone.
+     - Whole-circuit mismatch samples at slow, extracted array, spread
+       wider than the datasheet's model-only one-sigma output spread.
      - minor
      - Row withdrawn; the yield row stays.
-     - Datasheet
+     - None; ``make mismatch`` has five samples.
